@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+#==============================================================================
+# calibrate.py  Command benches that calibrate the whole circuit first
+#==============================================================================
+"""Calibrate at the sign-off corner, then measure the circuit at the code found.
+
+Usage: python3 benches/calibrate.py calibrated|integrator|cmfb
+
+The sign-off command sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+SIGNOFF_VDD.  Every figure is printed as 'name = number'; any failed
+simulation or missing result ends the run with a non-zero exit code.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.measure import MeasureError, Sweep, read_sweep, read_transient  # noqa: E402
+from benches.measure import cutoff, tone  # noqa: E402
+
+HELD = ROOT / "benches" / "held"
+COSIM = "$ROOT/build/rtl/cal_sar_cosim.vvp"
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"Unable to open|no such vector|failed!", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+#------------------------------------------------------------------------------
+# Deck handling
+#------------------------------------------------------------------------------
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)} (run through the sign-off command)")
+    return {name: os.environ[name] for name in names}
+
+
+def fill(template, values):
+    text = (HELD / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    if left := re.findall(r"@[A-Z0-9_]+@", text):
+        raise BenchError(f"{template}: no value for {', '.join(sorted(set(left)))}")
+    return text
+
+
+def simulate(name, text, folder):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        found = ERROR.search(log)
+        raise BenchError(f"ngspice failed in {name}: {found.group(0) if found else 'exit ' + str(done.returncode)}")
+    return log
+
+
+def printed(log, name):
+    match = re.search(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise BenchError(f"no value of {name} in the log")
+    return float(match.group(1))
+
+
+def cosim_top(folder):
+    """The co-simulation top with the logic's image linked here, since ngspice lowers the case of sim_args."""
+    image = ROOT / "build" / "rtl" / "cal_sar_cosim.vvp"
+    if not image.exists():
+        raise BenchError(f"{image} is missing: run make rtl")
+    link = folder / "cal_sar_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    text = (ROOT / "netlist" / "cirf.sp").read_text()
+    if COSIM not in text:
+        raise BenchError(f"netlist/cirf.sp does not name {COSIM}")
+    top = folder / "cirf_top.sp"
+    top.write_text(text.replace(COSIM, "./cal_sar_cosim.vvp"))
+    return top
+
+
+#------------------------------------------------------------------------------
+# Calibration
+#------------------------------------------------------------------------------
+def calibrate(env, folder):
+    values = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
+              "COSIM_TOP": cosim_top(folder), "ROOT": ROOT}
+    log = simulate("calibrate", fill("calibrate.sp", values), folder)
+    vdd = float(env["SIGNOFF_VDD"])
+    released, done = printed(log, "t_release"), printed(log, "t_done")
+    code = 0
+    for bit in range(6):
+        level = printed(log, f"code{bit}_v")
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise BenchError(f"code{bit} sits at {level:.3f} V, neither low nor high")
+        code |= (level > 0.5 * vdd) << bit
+    print(f"cal_cycles = {(done - released) / 100e-9:.3f}")
+    print(f"code = {code}")
+    return code
+
+
+def held(env, code, rep_en=False, integ=False, ref_half=0.2, ref_ac=""):
+    vdd = env["SIGNOFF_VDD"]
+    values = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT,
+              "REP_EN": vdd if rep_en else 0, "INTEG": vdd if integ else 0,
+              "REF_HALF": ref_half, "REF_AC": ref_ac}
+    values |= {f"CODE{bit}": vdd if code >> bit & 1 else 0 for bit in range(6)}
+    return values
+
+
+#------------------------------------------------------------------------------
+# Benches
+#------------------------------------------------------------------------------
+def bench_calibrated(env, folder):
+    code = calibrate(env, folder)
+    values = held(env, code)
+    (folder / "controls.sp").write_text(fill("controls.sp", values))
+    values["CONTROLS"] = folder / "controls.sp"
+
+    log = simulate("held_ac", fill("ac.sp", values), folder)
+    sweep = read_sweep(folder / "held_ac.txt")
+    print(f"fc_mhz = {cutoff.cutoff_hz(sweep) / 1e6:.5f}")
+    print(f"dc_gain_db = {cutoff.dc_gain_db(sweep):.4f}")
+    print(f"noise_uvrms = {printed(log, 'noise_uvrms'):.3f}")
+
+    simulate("held_tone", fill("tone.sp", values), folder)
+    record = read_transient(folder / "held_tone.txt")
+    print(f"hd3_dbc = {tone.hd_dbc(record, 200e3, harmonic=3, window=(5e-6, 25e-6)):.3f}")
+
+
+def bench_integrator(env, folder):
+    code = calibrate(env, folder)
+    values = held(env, code, rep_en=True, integ=True, ref_half=0, ref_ac="AC 1")
+    (folder / "controls.sp").write_text(fill("controls.sp", values))
+    values["CONTROLS"] = folder / "controls.sp"
+    simulate("replica_ac", fill("replica_ac.sp", values), folder)
+    output = read_sweep(folder / "replica_ac.txt", vector=0)
+    step = read_sweep(folder / "replica_ac.txt", vector=1)
+    transfer = Sweep(output.freq, output.value / step.value)
+    print(f"phase_deg = {cutoff.phase_deg_at(transfer, 1e6):.3f}")
+
+
+def bench_cmfb(env, folder):
+    code = calibrate(env, folder)
+    raise BenchError(f"the common-mode loops are not broken at code {code} yet")
+
+
+BENCHES = {"calibrated": bench_calibrated, "integrator": bench_integrator, "cmfb": bench_cmfb}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: {argv[0]} {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        env = environment()
+        BENCHES[argv[1]](env, Path(env["SIGNOFF_DIR"]))
+    except (BenchError, MeasureError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,29 @@
+CIRF 200 kHz tone at the held code
+*==============================================================================
+* tone.sp  Third harmonic of a 200 mVpp differential tone
+*==============================================================================
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/netlist/cirf_analog.sp
+.include @CONTROLS@
+
+Xanalog vdd 0 inp inn outp outn vcm refp refn code0 code1 code2 code3 code4 code5
++       half rep_en rep_rst integ strobe cmp cirf_analog
+
+* 200 mVpp differential
+Vtone  tone 0  SIN(0 100m 200k 0)
+Binp   inp_drive 0  V = V(vcm) + 0.5*V(tone)
+Binn   inn_drive 0  V = V(vcm) - 0.5*V(tone)
+Rinp   inp_drive inp  1k
+Rinn   inn_drive inn  1k
+Cloadp outp 0  0.5p
+Cloadn outn 0  0.5p
+
+.save v(outp) v(outn) v(tone)
+.tran 2n 25u 0 5n
+
+.control
+run
+wrdata held_tone.txt v(outp)-v(outn)
+.endc
+.end

@@ -1,0 +1,37 @@
+*==============================================================================
+* cirf_analog.sp  Analog blocks of the CIRF channel filter
+*==============================================================================
+* The leaf blocks are supplied by the sign-off flow from their own files, so
+* this file holds the wiring only.
+
+.subckt cirf_analog vdd vss inp inn outp outn vcm refp refn
++ code0 code1 code2 code3 code4 code5 half rep_en rep_rst integ strobe cmp
+
+* bias and tuning
+Xbias  vdd vss vbp vcm bias_gen
+Xdac   vdd vss vbp code0 code1 code2 code3 code4 code5 half itune tune_dac
+
+* filter and replica integrator
+Xcore  vdd vss inp inn outp outn vcm mid itune rep_en ra_p ra_n rb_p rb_n
++      rep_p rep_n cirf_core
+
+* replica step, reset and clamp
+Xctl   vdd vss refp refn mid rep_en rep_rst integ ra_p ra_n rb_p rb_n
++      rep_p rep_n replica_ctl
+
+* decision, pairs by polarity
+Xcmp   vdd vss strobe rep_p refp refn rep_n cmp strongarm
+
+* estimated wire loads between blocks
+Xw_vbp    vbp    vss cparasitic c=20f
+Xw_itune  itune  vss cparasitic c=40f
+Xw_vcm    vcm    vss cparasitic c=60f
+Xw_mid    mid    vss cparasitic c=20f
+Xw_rap    ra_p   vss cparasitic c=10f
+Xw_ran    ra_n   vss cparasitic c=10f
+Xw_rbp    rb_p   vss cparasitic c=10f
+Xw_rbn    rb_n   vss cparasitic c=10f
+Xw_repp   rep_p  vss cparasitic c=15f
+Xw_repn   rep_n  vss cparasitic c=15f
+
+.ends cirf_analog
