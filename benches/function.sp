@@ -25,6 +25,7 @@ Cloadn outn 0  0.5p
 * beside a .control block runs twice and the logic can start only once.
 .control
 save v(outp) v(outn) v(tone) v(done) v(rst_n) i(vsup)
++    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 +    v(xdut.xanalog.rep_p) v(xdut.xanalog.rep_n) v(xdut.xanalog.mid) v(xdut.integ)
 tran 2n 40u 0 5n
 
@@ -46,6 +47,16 @@ meas tran rep_cm_first FIND rep_cm AT=t_window
 meas tran mid_first    FIND v(xdut.xanalog.mid) AT=t_window
 let rep_cm_error_mv = (rep_cm_first - mid_first)*1e3
 echo "rep_cm_error_mv = $&rep_cm_error_mv"
+
+* code held after done
+meas tran code0_v FIND v(code0) AT=39u
+meas tran code1_v FIND v(code1) AT=39u
+meas tran code2_v FIND v(code2) AT=39u
+meas tran code3_v FIND v(code3) AT=39u
+meas tran code4_v FIND v(code4) AT=39u
+meas tran code5_v FIND v(code5) AT=39u
+let code = (code0_v gt 0.6) + 2*(code1_v gt 0.6) + 4*(code2_v gt 0.6) + 8*(code3_v gt 0.6) + 16*(code4_v gt 0.6) + 32*(code5_v gt 0.6)
+echo "code = $&code"
 
 wrdata function_tones.txt v(outp)-v(outn) v(tone)
 .endc

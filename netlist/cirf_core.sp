@@ -1,0 +1,186 @@
+*==============================================================================
+* cirf_core.sp  Leapfrog filter, replica integrator and their CMFB
+*==============================================================================
+.include gm_cell.sp
+.include cmfb.sp
+
+.subckt cirf_core vdd vss inp inn outp outn vcm mid itune rep_en
++ ra_p ra_n rb_p rb_n rep_p rep_n
+
+*------------------------------------------------------------------------------
+* Tail bias
+*------------------------------------------------------------------------------
+* The itune net is vbn. The diode is 1.8 tail units wide, so each cell side
+* carries itune/1.8 and the DAC's 9-unit base with 63 steps spans the corners.
+XMbn1 itune itune vss vss sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88u pd=7.88u  $ 0.9 tail unit, same L as the tails
+XMbn2 itune itune vss vss sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88u pd=7.88u  $ 0.9 tail unit, same L as the tails
+
+*------------------------------------------------------------------------------
+* Node 1
+*------------------------------------------------------------------------------
+Xg1a vdd vss inp inn n1p n1n itune vcmfb1 gm_cell
+Xg1b vdd vss inp inn n1p n1n itune vcmfb1 gm_cell
+Xg1c vdd vss n1p n1n n1n n1p itune vcmfb1 gm_cell
+Xg1d vdd vss n2p n2n n1n n1p itune vcmfb1 gm_cell
+Xcm1 vdd vss n1p n1n vcm vcmfb1 itune cmfb_node1
+
+*------------------------------------------------------------------------------
+* Node 2
+*------------------------------------------------------------------------------
+Xg2a vdd vss n1p n1n n2p n2n itune vcmfb2 gm_cell
+Xg2b vdd vss outp outn n2n n2p itune vcmfb2 gm_cell
+Xcm2 vdd vss n2p n2n vcm vcmfb2 itune cmfb_node2
+
+*------------------------------------------------------------------------------
+* Node 3, the filter output
+*------------------------------------------------------------------------------
+Xg3a vdd vss n2p n2n outp outn itune vcmfb3 gm_cell
+Xg3b vdd vss outp outn outn outp itune vcmfb3 gm_cell
+Xcm3 vdd vss outp outn vcm vcmfb3 itune cmfb_node3
+
+*------------------------------------------------------------------------------
+* Replica integrator
+*------------------------------------------------------------------------------
+XgrA vdd vss ra_p ra_n rep_p rep_n vbn_rep vcmfb_rep gm_cell
+XgrB vdd vss rb_p rb_n rep_p rep_n vbn_rep vcmfb_rep gm_cell
+Xcmr vdd vss rep_p rep_n mid vcmfb_rep vbn_rep cmfb_replica
+
+*------------------------------------------------------------------------------
+* Replica enable
+*------------------------------------------------------------------------------
+* near-minimum inverters, they only switch DC bias lines
+XMi1n en_b rep_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi1p en_b rep_en vdd vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMi2n en   en_b   vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi2p en   en_b   vdd vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* pass gate from the tuning line, DC only, L = 0.5 um for low leakage when off
+XMtgn vbn_rep en   itune vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtgp vbn_rep en_b itune vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* pull-downs while disabled, sized to hold the gate lines at 0 V
+XMpd1 vbn_rep   en_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpd2 vcmfb_rep en_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+*------------------------------------------------------------------------------
+* C1, 0.5 pF units per side
+*------------------------------------------------------------------------------
+* An 18.2 um square unit is 0.5 pF. Seven units with the cell, sense and wire
+* capacitance give about 4 pF.
+XC1p1 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p2 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p3 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p4 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p5 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p6 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p7 n1p vss cap_cmim w=18.2u l=18.2u
+XC1n1 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n2 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n3 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n4 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n5 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n6 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n7 n1n vss cap_cmim w=18.2u l=18.2u
+
+*------------------------------------------------------------------------------
+* C2
+*------------------------------------------------------------------------------
+* fifteen units, twice C1 once the smaller cell load of node 2 is counted
+XC2p01 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p02 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p03 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p04 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p05 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p06 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p07 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p08 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p09 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p10 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p11 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p12 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p13 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p14 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p15 n2p vss cap_cmim w=18.2u l=18.2u
+XC2n01 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n02 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n03 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n04 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n05 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n06 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n07 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n08 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n09 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n10 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n11 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n12 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n13 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n14 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n15 n2n vss cap_cmim w=18.2u l=18.2u
+
+*------------------------------------------------------------------------------
+* C3, the 0.5 pF output load outside the core counted in
+*------------------------------------------------------------------------------
+* six units, one fewer than C1 for the output load
+XC3p1 outp vss cap_cmim w=18.2u l=18.2u
+XC3p2 outp vss cap_cmim w=18.2u l=18.2u
+XC3p3 outp vss cap_cmim w=18.2u l=18.2u
+XC3p4 outp vss cap_cmim w=18.2u l=18.2u
+XC3p5 outp vss cap_cmim w=18.2u l=18.2u
+XC3p6 outp vss cap_cmim w=18.2u l=18.2u
+XC3n1 outn vss cap_cmim w=18.2u l=18.2u
+XC3n2 outn vss cap_cmim w=18.2u l=18.2u
+XC3n3 outn vss cap_cmim w=18.2u l=18.2u
+XC3n4 outn vss cap_cmim w=18.2u l=18.2u
+XC3n5 outn vss cap_cmim w=18.2u l=18.2u
+XC3n6 outn vss cap_cmim w=18.2u l=18.2u
+
+*------------------------------------------------------------------------------
+* Crep
+*------------------------------------------------------------------------------
+* Eight units read close to 400 mV (406 mV at typical) after 400 ns at the
+* itune that sets the filter to 1.00 MHz. The trim includes compression, droop
+* and the replica parasitics.
+XCrp1 rep_p vss cap_cmim w=18.2u l=18.2u
+XCrp2 rep_p vss cap_cmim w=18.2u l=18.2u
+XCrp3 rep_p vss cap_cmim w=18.2u l=18.2u
+XCrp4 rep_p vss cap_cmim w=18.2u l=18.2u
+XCrp5 rep_p vss cap_cmim w=18.2u l=18.2u
+XCrp6 rep_p vss cap_cmim w=18.2u l=18.2u
+XCrp7 rep_p vss cap_cmim w=18.2u l=18.2u
+XCrp8 rep_p vss cap_cmim w=18.2u l=18.2u
+XCrn1 rep_n vss cap_cmim w=18.2u l=18.2u
+XCrn2 rep_n vss cap_cmim w=18.2u l=18.2u
+XCrn3 rep_n vss cap_cmim w=18.2u l=18.2u
+XCrn4 rep_n vss cap_cmim w=18.2u l=18.2u
+XCrn5 rep_n vss cap_cmim w=18.2u l=18.2u
+XCrn6 rep_n vss cap_cmim w=18.2u l=18.2u
+XCrn7 rep_n vss cap_cmim w=18.2u l=18.2u
+XCrn8 rep_n vss cap_cmim w=18.2u l=18.2u
+
+*------------------------------------------------------------------------------
+* Dummy units, shorted to vss at the array edges
+*------------------------------------------------------------------------------
+XCd1 vss vss cap_cmim w=18.2u l=18.2u
+XCd2 vss vss cap_cmim w=18.2u l=18.2u
+XCd3 vss vss cap_cmim w=18.2u l=18.2u
+XCd4 vss vss cap_cmim w=18.2u l=18.2u
+
+*------------------------------------------------------------------------------
+* Estimated wire loads
+*------------------------------------------------------------------------------
+Xw_n1p  n1p   vss cparasitic c=25f
+Xw_n1n  n1n   vss cparasitic c=25f
+Xw_n2p  n2p   vss cparasitic c=20f
+Xw_n2n  n2n   vss cparasitic c=20f
+Xw_n3p  outp  vss cparasitic c=20f
+Xw_n3n  outn  vss cparasitic c=20f
+Xw_rp   rep_p vss cparasitic c=15f
+Xw_rn   rep_n vss cparasitic c=15f
+Xw_vbn  itune vss cparasitic c=60f
+Xw_vbr  vbn_rep vss cparasitic c=15f
+Xw_fb1  vcmfb1 vss cparasitic c=20f
+Xw_fb2  vcmfb2 vss cparasitic c=10f
+Xw_fb3  vcmfb3 vss cparasitic c=10f
+Xw_fbr  vcmfb_rep vss cparasitic c=10f
+
+.ends cirf_core
