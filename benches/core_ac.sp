@@ -10,7 +10,7 @@ Vcm  vcm_s 0 {vcm_dc}
 Rcm  vcm_s vcm 1k
 
 * tuning current from an ideal source, as the DAC would deliver it
-Itune vdd itune 20u
+Itune vdd itune 7.2u
 
 * differential input at vcm through the driver's 1 kohm
 Vip  ip vcm_s DC 0 AC 0.5
@@ -40,7 +40,7 @@ Xdut vdd 0 inp inn outp outn vcm mid itune rep_en ra_p ra_n rb_p rb_n
 set noaskquit
 
 * cutoff at the nominal 20 uA
-alter Itune dc = 20u
+alter Itune dc = 7.2u
 ac dec 40 10k 10meg
 let hd = v(outp) - v(outn)
 let gdb = db(hd)
@@ -53,9 +53,9 @@ echo "dc_gain_db_at_itune20 = $&g10k"
 
 * secant search on log(fc) against log(itune); shell variables carry the
 * state because every .ac run opens a new plot
-set ia = 20e-6
+set ia = 7.2e-6
 set fa = "$&f3"
-let inext = 20e-6 * exp(ln(1e6 / f3) / 0.26)
+let inext = 7.2e-6 * exp(ln(1e6 / f3) / 0.26)
 set ib = "$&inext"
 set count = 0
 while $count < 6

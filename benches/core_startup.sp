@@ -10,7 +10,7 @@ Vcm  vcm_s 0 {vcm_dc}
 Rcm  vcm_s vcm 1k
 Rmid vcm_s mid 1k
 
-Itune vdd itune 19u
+Itune vdd itune 6.8u
 
 * filter input at vcm through the driver's 1 kohm, output loaded
 Rip  vcm_s inp 1k

@@ -7,7 +7,7 @@ CIRF gm_cell transconductance and output resistance against itune
 .param vcm_dc = {0.6*vdd}
 Vsup vdd 0 {vdd}
 
-* tail diode, a copy of the five units in cirf_core
+* five tail units as the diode, so each cell side carries Itune/5
 Itune vdd vbn 20u
 XMb1 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMb2 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -67,19 +67,19 @@ let gm_us = gmv * 1e6
 let rout_mohm = routv * 1e-6
 print ivals gm_us rout_mohm
 
-* figures at itune 10, 20 and 40 uA (cell tail 4, 8 and 16 uA)
-let gm_us_at_itune10 = gm_us[2]
-let gm_us_at_itune20 = gm_us[5]
-let gm_us_at_itune40 = gm_us[8]
-let rout_mohm_at_itune20 = rout_mohm[5]
-let rout_mohm_at_itune40 = rout_mohm[8]
+* figures at 2, 4 and 8 uA per cell side (tail 4, 8 and 16 uA)
+let gm_us_at_side2ua = gm_us[2]
+let gm_us_at_side4ua = gm_us[5]
+let gm_us_at_side8ua = gm_us[8]
+let rout_mohm_at_side4ua = rout_mohm[5]
+let rout_mohm_at_side8ua = rout_mohm[8]
 let gm_exponent = ln(gm_us[8] / gm_us[2]) / ln(4)
 let gm_exponent_local = ln(gm_us[6] / gm_us[4]) / ln(25 / 16)
-echo "gm_us_at_itune10 = $&gm_us_at_itune10"
-echo "gm_us_at_itune20 = $&gm_us_at_itune20"
-echo "gm_us_at_itune40 = $&gm_us_at_itune40"
-echo "rout_mohm_at_itune20 = $&rout_mohm_at_itune20"
-echo "rout_mohm_at_itune40 = $&rout_mohm_at_itune40"
+echo "gm_us_at_side2ua = $&gm_us_at_side2ua"
+echo "gm_us_at_side4ua = $&gm_us_at_side4ua"
+echo "gm_us_at_side8ua = $&gm_us_at_side8ua"
+echo "rout_mohm_at_side4ua = $&rout_mohm_at_side4ua"
+echo "rout_mohm_at_side8ua = $&rout_mohm_at_side8ua"
 echo "gm_exponent = $&gm_exponent"
 echo "gm_exponent_local = $&gm_exponent_local"
 .endc

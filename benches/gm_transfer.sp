@@ -13,7 +13,7 @@ Rmid vcm_s mid 1k
 *------------------------------------------------------------------------------
 * Whole core, used only to find the itune for 1.00 MHz
 *------------------------------------------------------------------------------
-Itune vdd itune 20u
+Itune vdd itune 7.2u
 Vfp  fp vcm_s DC 0 AC 0.5
 Vfn  fn vcm_s DC 0 AC -0.5
 Rfp  fp inp 1k
@@ -34,12 +34,9 @@ Xcore vdd 0 inp inn outp outn vcm mid itune rep_en ra_p ra_n rb_p rb_n
 *------------------------------------------------------------------------------
 * Cell under test
 *------------------------------------------------------------------------------
-Icell vdd vbn 20u
-XMb1 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMb2 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMb3 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMb4 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMb5 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Icell vdd vbn 7.2u
+XMb1 vbn vbn 0 0 sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88u pd=7.88u
+XMb2 vbn vbn 0 0 sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88u pd=7.88u
 
 * differential input about vcm through 1 kohm
 Vd   vd 0 0
@@ -68,9 +65,9 @@ let gdb = db(v(outp) - v(outn))
 meas ac g10k find gdb at=10k
 let thr = g10k - 3
 meas ac f3 when gdb=thr fall=1
-set ia = 20e-6
+set ia = 7.2e-6
 set fa = "$&f3"
-let inext = 20e-6 * exp(ln(1e6 / f3) / 0.27)
+let inext = 7.2e-6 * exp(ln(1e6 / f3) / 0.27)
 set ib = "$&inext"
 set count = 0
 while $count < 6

@@ -10,7 +10,7 @@ Vcm  vcm_s 0 {vcm_dc}
 Rcm  vcm_s vcm 1k
 Rmid vcm_s mid 1k
 
-Itune vdd itune 20u
+Itune vdd itune 7.2u
 
 * filter input at vcm through the driver's 1 kohm, output loaded
 Vip  ip vcm_s DC 0 AC 0.5
@@ -53,9 +53,9 @@ let gdb = db(v(outp) - v(outn))
 meas ac g10k find gdb at=10k
 let thr = g10k - 3
 meas ac f3 when gdb=thr fall=1
-set ia = 20e-6
+set ia = 7.2e-6
 set fa = "$&f3"
-let inext = 20e-6 * exp(ln(1e6 / f3) / 0.27)
+let inext = 7.2e-6 * exp(ln(1e6 / f3) / 0.27)
 set ib = "$&inext"
 set count = 0
 while $count < 6

@@ -21,13 +21,14 @@ Vrepen rep_en 0 {vdd}
 Vstrb  strobe 0 0
 Ccmp   cmp 0  10f
 
-* window timing as the logic makes it: reset 300 ns, window 400 ns
-Vrst   rep_rst 0  PWL(0 {vdd} 1.0u {vdd} 1.001u 0 1.6u 0 1.601u {vdd} 2.0u {vdd} 2.001u 0)
-Vinteg integ 0    PWL(0 0 1.001u 0 1.002u {vdd} 1.401u {vdd} 1.402u 0
-+                     2.001u 0 2.002u {vdd} 2.401u {vdd} 2.402u 0)
+* window timing as the logic makes it: reset 300 ns, window 400 ns, reading
+* half a period after the window
+Vrst   rep_rst 0  PWL(0 {vdd} 0.3u {vdd} 0.301u 0 0.8u 0 0.801u {vdd} 1.1u {vdd} 1.101u 0)
+Vinteg integ 0    PWL(0 0 0.301u 0 0.302u {vdd} 0.701u {vdd} 0.702u 0
++                     1.101u 0 1.102u {vdd} 1.501u {vdd} 1.502u 0)
 
 * zero step in the first window, the 200 mV step in the second
-Vstep  stephalf 0  PWL(0 0 1.5u 0 1.6u 0.2)
+Vstep  stephalf 0  PWL(0 0 0.8u 0 0.85u 0.2)
 Brefp  refp_drive 0  V = V(vcm) + V(stephalf)
 Brefn  refn_drive 0  V = V(vcm) - V(stephalf)
 Rrefp  refp_drive refp  1k
@@ -42,11 +43,11 @@ Cloadp outp 0  0.5p
 Cloadn outn 0  0.5p
 
 .save v(xanalog.rep_p) v(xanalog.rep_n)
-.tran 1n 2.5u 0 5n
+.tran 1n 1.6u 0 5n
 
 * readings half a period after each window
-.meas tran read_zero FIND par('v(xanalog.rep_p)-v(xanalog.rep_n)') AT=1.45u
-.meas tran read_step FIND par('v(xanalog.rep_p)-v(xanalog.rep_n)') AT=2.45u
+.meas tran read_zero FIND par('v(xanalog.rep_p)-v(xanalog.rep_n)') AT=0.75u
+.meas tran read_step FIND par('v(xanalog.rep_p)-v(xanalog.rep_n)') AT=1.55u
 .meas tran read_step_mv PARAM='read_step*1e3'
 .meas tran offset_mv PARAM='200*read_zero/read_step'
 .end

@@ -20,7 +20,91 @@ finding whose test fails stays in the table with its result.
 
 The table below lists every finding of the first review of the plan.
 
-@FIRST@
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run that covers it, and its result
+   * - DR-1
+     - fatal
+     - The DAC range is too narrow for the slow corner, so the search pins at
+       the top code with the cutoff near 0.95 MHz.
+     - The DAC is I_lsb (B + code) with B set from measurement. The measured
+       spread of the current needed between corners is 5.1:1 (Gm follows the
+       tail current as I^0.27 and the bias current falls at slow), so B is 9
+       and the core's tail diode is 1.8 units wide.
+     - ``gm_sweep`` and ``dac_sweep`` (``make review``); code printed by the
+       function and calibrated benches: 17 at typical, 61 at slow and 4 at
+       fast. The slow code lies above the plan's window of 4 to 59, which is
+       still open.
+   * - DR-2
+     - fatal
+     - The 200 mV step compresses one cell by 5 to 8 %, so the search sets the
+       filter high at fast.
+     - The replica has two cells, each across one 100 mV segment, and Crep is
+       set from the replica's transistor reading (8 units per side).
+     - ``gm_transfer`` (``make review``); calibrated bench at fast: cutoff
+       1.018 MHz.
+   * - DR-3
+     - serious
+     - Finite output resistance makes the replica read low against the filter.
+     - Cascoded output sinks. The cell reaches 3.3 Mohm per side at typical,
+       short of the 6 Mohm budget, because the PMOS mirror output limits it.
+       Crep is trimmed against the real reading.
+     - ``replica`` bench (step reading 404 mV at typical) and the calibrated
+       cutoff at every corner. The output resistance budget is still open.
+   * - DR-4
+     - serious
+     - Low output resistance at node 1 lowers the DC gain and the phase of a
+       replica-only bench hides it.
+     - The integrator bench calibrates first and measures at the code found.
+     - Calibrated .ac DC gain (-0.65 dB at typical, -0.94 dB at slow,
+       -0.60 dB at fast); ``integrator`` bench at the calibrated code.
+   * - DR-5
+     - serious
+     - With one pair taking both replica outputs, a replica CM error moves the
+       trip point by about twice its value.
+     - Pairs by polarity, replica CMFB referenced to mid, long input devices.
+     - ``comparator_cm`` at slow and fast (``make review``). The first cut
+       shifts by about 3 mV for 10 mV at slow, above the 1 mV allowed, so the
+       fallback of the plan is still open.
+   * - DR-6
+     - fatal
+     - A replica enabled only after reset slews its CM and the MSB is judged
+       with the CMFB saturated.
+     - Replica enabled during reset, clamped to mid while disabled.
+     - Function bench prints the replica CM against mid at the first window:
+       -7.5 mV at typical, -0.7 mV at slow, -19.8 mV at fast. Fast is outside
+       the 10 mV allowed and is still open.
+   * - DR-7
+     - serious
+     - Reset released at the end of the supply ramp leaves the bias short of
+       its current during the MSB window.
+     - rst_n is held low 5 us after the supply ramp.
+     - Function bench starts from a 1 us ramp and releases rst_n 5 us later at
+       every corner, and calibrates (gain at 1 MHz -2.93, -2.79 and -2.83 dB).
+   * - DR-8
+     - serious
+     - Minimum-length switches do not conduct between 0.45 and 0.85 V at slow,
+       0 C.
+     - Long-channel transmission gates.
+     - ``switch_sweep`` at slow (``make review``): reset gate at most 8.8 kohm,
+       reset residue well under 0.5 mV.
+   * - DR-9
+     - serious
+     - One CMFB design for four unlike loops leaves node 1 with little margin.
+     - Each node's CMFB share and diode are sized for its own loop.
+     - ``cmfb`` bench breaks the four loops at every corner.
+   * - DR-10
+     - minor
+     - The truncating search leaves up to 1 LSB of error.
+     - Half-LSB source switched on at done.
+     - Logic bench around the model, not built yet and listed as pending.
+
 
 3. Findings of the second review
 --------------------------------
@@ -28,4 +112,36 @@ The table below lists every finding of the first review of the plan.
 A second reading of the plan and the specification gave the cases below,
 each checked here by the shortest simulation that shows it.
 
-@SECOND@
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - case
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run that covers it, and its result
+   * - 1
+     - serious
+     - At power-up every filter node can sit at 0 V. Node 1 rises only if the
+       tuning-line share of its sinks is below one half.
+     - The tuning-line share of each sink is 35 % and each CMFB amplifier is
+       biased from vbn, so its share tracks the tuning current.
+     - ``core_startup`` from 0 V nodes at every corner and with mismatch
+       samples at typical: every node settled at vcm.
+   * - 2
+     - serious
+     - Simple mirrors cannot meet the pole, output resistance and offset
+       budgets together, so the replica offset misses 1.5 mV.
+     - Chopping the replica within each bit is the planned fix.
+     - ``replica`` bench over 30 samples: 7.3 mV sigma at typical against the
+       1.5 mV limit. Still open.
+   * - 3
+     - serious
+     - The CM loops were to be measured at the typical code, not at the
+       calibrated current.
+     - The ``cmfb`` bench searches the tuning current that sets 1.00 MHz at its
+       corner and breaks the loops there.
+     - ``cmfb`` bench at every corner. The replica loop at the lowest and
+       highest trial codes is not measured yet.
+
