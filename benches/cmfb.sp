@@ -36,11 +36,13 @@ Xcore vdd 0 inp inn outp outn vcm mid itune rep_en ra_p ra_n rb_p rb_n
 *------------------------------------------------------------------------------
 * The DAC and its bias give the least and the greatest itune that the search
 * can try (code 0 and code 63, half off), into a copy of the core's diode.
-Xbias vdd 0 vbp vcm_bias bias_gen
+* Their supply is turned off once both currents are read.
+Vsupdac vdd_dac 0 {vdd}
+Xbias vdd_dac 0 vbp vcm_bias bias_gen
 Vcode code_s 0 0
 Rcode code_s code 1k
 Rhalf 0 half 1k
-Xdac  vdd 0 vbp code code code code code code half itune_dac tune_dac
+Xdac  vdd_dac 0 vbp code code code code code code half itune_dac tune_dac
 Vdac  itune_dac dac_diode 0
 XMd1  dac_diode dac_diode 0 0 sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88u pd=7.88u
 XMd2  dac_diode dac_diode 0 0 sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88u pd=7.88u
@@ -50,16 +52,16 @@ XMd2  dac_diode dac_diode 0 0 sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88
 *------------------------------------------------------------------------------
 * Each copy holds the cells, capacitors and CMFB of one node as in cirf_core,
 * with the inputs that come from other nodes held at vcm. The loop is broken
-* in common mode between the node (nodep, noden) and everything that senses
-* it (sensep, sensen): the CMFB sense and the inputs of a cell that is
-* connected to its own node. Series voltages and shunt currents are injected
-* equally on both sides (Middlebrook), and the loop stays closed at DC.
+* in common mode between the node and everything that senses it (the CMFB
+* sense and the inputs of a cell fed from its own node). Equal series
+* voltages and shunt currents are injected on both sides (Middlebrook), and
+* the loop stays closed at DC.
 *
-* The break is placed at the node and not at vcmfb, because the cell fed from
-* its own node (X1c, X3b) returns common mode with positive sign through the
-* output conductance of its tail. At node 3 that return is larger than the
-* conductance of the node, so a loop broken at vcmfb sees an open-loop
-* unstable node and reads T < 0 at DC, where no phase margin can be taken.
+* The break is at the node and not at vcmfb. X1c and X3b return common mode
+* with positive sign through the output conductance of their tails, and at
+* node 3 this return is larger than the conductance of the node. A break at
+* vcmfb then leaves an open-loop unstable node inside the loop, and T < 0 at
+* DC, where no phase margin can be read.
 Iloop vdd vbl 7.2u
 XMb1 vbl vbl 0 0 sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88u pd=7.88u
 XMb2 vbl vbl 0 0 sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88u pd=7.88u
@@ -212,6 +214,15 @@ let ihigh_ua = ihigh * 1e6
 echo "itune_high_ua = $&ihigh_ua"
 set ihigh = "$&ihigh"
 alter Vcode dc = 0
+alter Vsupdac dc = 0
+
+* A bias that failed to start leaves the end-code loops out, so that their
+* records are missing and the margin measurement fails.
+set loops = ( 1 2 3 4 5 6 )
+if $ilow < 1e-6
+  echo "error: the tuning DAC gives $ilow A at code 0"
+  set loops = ( 1 2 3 4 )
+end
 
 *------------------------------------------------------------------------------
 * itune for a 1.00 MHz filter cutoff
@@ -259,7 +270,7 @@ alter Vin ac = 0
 set loopname = ( node1 node2 node3 replica replica_low replica_high )
 set loopnode = ( 1 2 3 4 4 4 )
 set loopbias = ( $ia $ia $ia $ia $ilow $ihigh )
-foreach n 1 2 3 4 5 6
+foreach n $loops
   set k = $loopnode[$n]
   set name = $loopname[$n]
   alter Iloop dc = $loopbias[$n]
