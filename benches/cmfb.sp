@@ -297,15 +297,6 @@ foreach n $loops
   let dcdb = tdb[0]
   wrdata cmloop_{$name}.txt tl
   echo "dc_gain_{$name}_db = $&dcdb"
-
-  if $n > 4
-    let tmag = mag(tl)
-    let tphase = 180 / pi * cph(tl)
-    meas ac unity when tmag=1 fall=1
-    meas ac phase_unity find tphase at=unity
-    let pm = 180 + phase_unity
-    echo "pm_{$name}code_deg = $&pm"
-  end
 end
 .endc
 
