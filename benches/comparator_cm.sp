@@ -3,15 +3,13 @@ CIRF strongarm trip shift with replica common-mode error
 * comparator_cm.sp  StrongARM trip shift against replica common mode
 *==============================================================================
 
-.param xa=-10m xb=10m tramp=10u dcm=0
-
 *------------------------------------------------------------------------------
 * Supply, strobe and reference
 *------------------------------------------------------------------------------
 * The reference has 1 kohm of source resistance per side and the replica side
 * sits on 5 pF through 1 kohm, as Crep would, so kickback is seen.
 vdd  vdd   0 {vdd}
-vstb stbs  0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+vstb stbs  0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
 rstb stbs  strobe 1k
 vrp  refps 0 {0.6*vdd+0.2}
 vrn  refns 0 {0.6*vdd-0.2}
@@ -21,11 +19,12 @@ rrn  refns refn 1k
 *------------------------------------------------------------------------------
 * Replica side
 *------------------------------------------------------------------------------
-* x is the total differential input, half of it on each pair. dcm moves the
+* xr is the total differential input, half of it on each pair. cm moves the
 * replica common mode against the reference.
-vx  xr   0 pwl(0 {xa} 1u {xa} {1u+tramp} {xb})
-brp reps 0 v = {0.6*vdd+0.2} + dcm + v(xr)/2
-brn rens 0 v = {0.6*vdd-0.2} + dcm - v(xr)/2
+vx  xr 0 dc 0
+vcm cm 0 dc 0
+brp reps 0 v = {0.6*vdd+0.2} + v(cm) + v(xr)/2
+brn rens 0 v = {0.6*vdd-0.2} + v(cm) - v(xr)/2
 rp  reps repp 1k
 rn  rens repn 1k
 xcp repp 0 cap_cmim w=57.7u l=57.7u
@@ -37,160 +36,64 @@ xcn repn 0 cap_cmim w=57.7u l=57.7u
 xdut vdd 0 strobe repp refp refn repn cmp strongarm
 xcl  cmp 0 cap_cmim w=2.58u l=2.58u
 
+* Every trial starts from cmp low. Without it the operating point can leave
+* the SR latch at its metastable point.
+.ic v(cmp)=0
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(cmp) v(xr)
+save v(cmp)
 
-* Replica common mode at the reference
-alterparam dcm = 0
-* Coarse ramp, 200 uV a decision over +-10 mV
-alterparam xa = -10m
-alterparam xb = 10m
-alterparam tramp = 10u
-reset
-tran 0.1n 11u
-let ndec = 110
-let k = 11
-let xtrip = 1
-while k < ndec
-  if xtrip > 0.5
-    let tk = k*100n + 40n
-    meas tran cmpk find v(cmp) at=$&tk
+*------------------------------------------------------------------------------
+* Trip point at three replica common modes
+*------------------------------------------------------------------------------
+* Each trip point is found by the binary search of the offset bench, one
+* decision per trial from the operating point at the trial input.
+let range = 40.96m
+let trip = vector(3)
+let inside = 1
+let index = 0
+foreach offset 0 10m -10m
+  alter vcm dc = $offset
+  let xlo = -range
+  let xhi = range
+  let step = 0
+  while step < 13
+    let xtry = (xlo + xhi)/2
+    alter vx dc = $&xtry
+    tran 0.2n 75n
+    let cmpk = v(cmp)[length(v(cmp)) - 1]
     if cmpk > 0.6
-      let td = k*100n
-      meas tran xk find v(xr) at=$&td
-      let xtrip = xk
+      let xhi = xtry
+    else
+      let xlo = xtry
     end
+    destroy all
+    let step = step + 1
   end
-  let k = k + 1
+  if xlo < -range + 1u
+    let inside = 0
+  end
+  if xhi > range - 1u
+    let inside = 0
+  end
+  let trip[index] = (xlo + xhi)/2*1e3
+  let index = index + 1
 end
-let xlo = xtrip - 0.4m
-let xhi = xtrip + 0.4m
-alterparam xa = $&xlo
-alterparam xb = $&xhi
-alterparam tramp = 8u
-reset
 
-* Fine ramp, 10 uV a decision over +-0.4 mV about the coarse trip
-tran 0.1n 9u
-let ndec = 90
-let k = 11
-let xtrip = 1
-while k < ndec
-  if xtrip > 0.5
-    let tk = k*100n + 40n
-    meas tran cmpk find v(cmp) at=$&tk
-    if cmpk > 0.6
-      let td = k*100n
-      meas tran xk find v(xr) at=$&td
-      let xtrip = xk
-    end
-  end
-  let k = k + 1
+*------------------------------------------------------------------------------
+* Shifts
+*------------------------------------------------------------------------------
+* A bracket left on an end of the range means no trip point was found, and
+* both figures are then left out so that the run fails.
+let plus_mv = trip[1] - trip[0]
+let minus_mv = trip[2] - trip[0]
+if inside > 0.5
+  echo "trip_shift_cm_plus_mv = $&plus_mv"
+  echo "trip_shift_cm_minus_mv = $&minus_mv"
+else
+  echo "trip point outside +-40.96 mV"
 end
-let trip_mv = xtrip*1e3
-set trip0 = "$&trip_mv"
-echo "trip_nominal_mv = $trip0"
-
-* Replica common mode 10 mV above
-alterparam dcm = 10m
-* Coarse ramp, 200 uV a decision over +-10 mV
-alterparam xa = -10m
-alterparam xb = 10m
-alterparam tramp = 10u
-reset
-tran 0.1n 11u
-let ndec = 110
-let k = 11
-let xtrip = 1
-while k < ndec
-  if xtrip > 0.5
-    let tk = k*100n + 40n
-    meas tran cmpk find v(cmp) at=$&tk
-    if cmpk > 0.6
-      let td = k*100n
-      meas tran xk find v(xr) at=$&td
-      let xtrip = xk
-    end
-  end
-  let k = k + 1
-end
-let xlo = xtrip - 0.4m
-let xhi = xtrip + 0.4m
-alterparam xa = $&xlo
-alterparam xb = $&xhi
-alterparam tramp = 8u
-reset
-
-* Fine ramp, 10 uV a decision over +-0.4 mV about the coarse trip
-tran 0.1n 9u
-let ndec = 90
-let k = 11
-let xtrip = 1
-while k < ndec
-  if xtrip > 0.5
-    let tk = k*100n + 40n
-    meas tran cmpk find v(cmp) at=$&tk
-    if cmpk > 0.6
-      let td = k*100n
-      meas tran xk find v(xr) at=$&td
-      let xtrip = xk
-    end
-  end
-  let k = k + 1
-end
-let trip_mv = xtrip*1e3 - $trip0
-echo "trip_shift_cm_plus_mv = $&trip_mv"
-
-* Replica common mode 10 mV below
-alterparam dcm = -10m
-* Coarse ramp, 200 uV a decision over +-10 mV
-alterparam xa = -10m
-alterparam xb = 10m
-alterparam tramp = 10u
-reset
-tran 0.1n 11u
-let ndec = 110
-let k = 11
-let xtrip = 1
-while k < ndec
-  if xtrip > 0.5
-    let tk = k*100n + 40n
-    meas tran cmpk find v(cmp) at=$&tk
-    if cmpk > 0.6
-      let td = k*100n
-      meas tran xk find v(xr) at=$&td
-      let xtrip = xk
-    end
-  end
-  let k = k + 1
-end
-let xlo = xtrip - 0.4m
-let xhi = xtrip + 0.4m
-alterparam xa = $&xlo
-alterparam xb = $&xhi
-alterparam tramp = 8u
-reset
-
-* Fine ramp, 10 uV a decision over +-0.4 mV about the coarse trip
-tran 0.1n 9u
-let ndec = 90
-let k = 11
-let xtrip = 1
-while k < ndec
-  if xtrip > 0.5
-    let tk = k*100n + 40n
-    meas tran cmpk find v(cmp) at=$&tk
-    if cmpk > 0.6
-      let td = k*100n
-      meas tran xk find v(xr) at=$&td
-      let xtrip = xk
-    end
-  end
-  let k = k + 1
-end
-let trip_mv = xtrip*1e3 - $trip0
-echo "trip_shift_cm_minus_mv = $&trip_mv"
 .endc
 .end

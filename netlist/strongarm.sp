@@ -15,38 +15,44 @@ xbp2 clk  clkb   vdd vdd sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u 
 *------------------------------------------------------------------------------
 * Tails
 *------------------------------------------------------------------------------
-* Each pair has its own tail, so pair 2 (gates near vcm-0.2 V) keeps its
-* source near vss instead of riding on the source of pair 1.
-xt1 s1 clk vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ switch, source of pair 1 within 50 mV of vss
-xt2 s2 clk vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ switch, source of pair 2 within 50 mV of vss
+* Pair 1 sits 0.4 V above pair 2. With a plain switch tail it would run in strong
+* inversion at a low gm/ID, and the latch NMOS offset would reach the input almost
+* undivided. Its tail current is therefore set by xc1 and xc2, whose gates are
+* those of pair 2, so both pairs run at the same inversion level at every
+* corner and their gm stay equal.
+xt1 s1 clk t1  vss sg13_lv_nmos w=8u   l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ switch, same as xt2
+xt2 s2 clk vss vss sg13_lv_nmos w=8u   l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ switch, source of pair 2 within 10 mV of vss
+xc1 t1 inp2 vss vss sg13_lv_nmos w=7.8u l=1u as=2.65p ad=2.65p ps=16.3u pd=16.3u  $ pair 1 gm equal to pair 2 gm, L = 1u tracks pair 2 over corners
+xc2 t1 inn2 vss vss sg13_lv_nmos w=7.8u l=1u as=2.65p ad=2.65p ps=16.3u pd=16.3u  $ same load and kickback as xc1 on the other input
+
+* s1 floats up to the pair 1 gates during precharge. t1 is held at vss by xc1
+* and xc2 meanwhile, so the 96 fF here pulls s1 down to its operating point by
+* charge sharing at the strobe edge. Without it pair 1 starts late, and the
+* trip point moves by a third of any replica common-mode error.
+xct t1 vss cap_cmim w=8u l=8u
 
 *------------------------------------------------------------------------------
 * Input pairs
 *------------------------------------------------------------------------------
-* Pair 1 sits near vcm+0.2 V and pair 2 near vcm-0.2 V, so pair 2 is made
-* wider until the two transconductances match at the strobe edge. A replica
-* common-mode error then moves the trip point by about a tenth of itself at
-* typical, but by a third at slow, where pair 2 is close to threshold.
-* L stays at 0.5u because channel charge taken from the drains at the strobe
-* edge grows with L and pumped xp and xn above vdd with 4u devices.
-xi1p xp inp1 s1 vss sg13_lv_nmos w=48u l=0.5u as=16.3p ad=16.3p ps=96.7u pd=96.7u   $ 24 um2, 1.1 mV pair sigma
-xi1n xn inn1 s1 vss sg13_lv_nmos w=48u l=0.5u as=16.3p ad=16.3p ps=96.7u pd=96.7u   $ 24 um2, 1.1 mV pair sigma
-xi2p xp inp2 s2 vss sg13_lv_nmos w=68u l=0.5u as=23.1p ad=23.1p ps=136.7u pd=136.7u  $ gm matched to pair 1 at typical
-xi2n xn inn2 s2 vss sg13_lv_nmos w=68u l=0.5u as=23.1p ad=23.1p ps=136.7u pd=136.7u  $ gm matched to pair 1 at typical
+* All four devices are equal and carry about equal current. L = 4u lowers the
+* threshold for pair 2 at 0.45 V (slow, 1.08 V, 0 C) and makes the fixed 2 nm
+* length mismatch small.
+xi1p xp inp1 s1 vss sg13_lv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.7u pd=20.7u  $ 40 um2, 0.6 mV threshold sigma
+xi1n xn inn1 s1 vss sg13_lv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.7u pd=20.7u  $ 40 um2, 0.6 mV threshold sigma
+xi2p xp inp2 s2 vss sg13_lv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.7u pd=20.7u  $ 40 um2, 0.6 mV threshold sigma
+xi2n xn inn2 s2 vss sg13_lv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.7u pd=20.7u  $ 40 um2, 0.6 mV threshold sigma
 
 *------------------------------------------------------------------------------
 * Regenerative latch
 *------------------------------------------------------------------------------
-xln1 lp ln xp  vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 2 um2, offset divided by the input gain
-xln2 ln lp xn  vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 2 um2, offset divided by the input gain
-xlp1 lp ln vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 2 um2, matched to the NMOS half
-xlp2 ln lp vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 2 um2, matched to the NMOS half
+xln1 lp ln xp  vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ 8 um2, largest remaining offset term
+xln2 ln lp xn  vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ 8 um2, largest remaining offset term
+xlp1 lp ln vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ long, as its length error unbalances lp and ln
+xlp2 ln lp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ long, as its length error unbalances lp and ln
 
 *------------------------------------------------------------------------------
 * Integration capacitors
 *------------------------------------------------------------------------------
-* 150 fF on xp and xn lengthens the integration phase, so the input difference
-* outweighs the drain share of the channel charge.
 xcx1 xp vss cap_cmim w=10u l=10u
 xcx2 xn vss cap_cmim w=10u l=10u
 
@@ -63,10 +69,10 @@ xck2 inp2 vss cap_cmim w=57.7u l=57.7u
 *------------------------------------------------------------------------------
 * Precharge
 *------------------------------------------------------------------------------
-xpc1 lp clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ resets in a few ns of the low half
-xpc2 ln clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ resets in a few ns of the low half
-xpc3 xp clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ removes memory on the inner nodes
-xpc4 xn clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ removes memory on the inner nodes
+xpc1 lp clk vdd vdd sg13_lv_pmos w=1u l=0.5u  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long, as its length error loads lp
+xpc2 ln clk vdd vdd sg13_lv_pmos w=1u l=0.5u  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long, as its length error loads ln
+xpc3 xp clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ short, little charge into xp at the edge
+xpc4 xn clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ short, little charge into xn at the edge
 
 *------------------------------------------------------------------------------
 * Latch node buffers
@@ -109,5 +115,6 @@ xw6 s1   vss cparasitic c=2f
 xw7 s2   vss cparasitic c=2f
 xw8 cmp  vss cparasitic c=3f
 xw9 cmpb vss cparasitic c=3f
+xw10 t1  vss cparasitic c=2f
 
 .ends strongarm
