@@ -1,0 +1,74 @@
+.. ============================================================================
+.. datasheet.rst  CIRF channel filter datasheet
+.. ============================================================================
+
+CIRF channel filter
+===================
+
+1. Description
+--------------
+
+CIRF is a third-order Butterworth gm-C low-pass filter with a cutoff of
+1.00 MHz for the zero-IF receive path of a wearable health-patch radio. It is
+built on IHP SG13G2 with sg13_lv devices and runs from 1.08 to 1.32 V over
+0 to 85 C. The filter is a leapfrog simulation of a doubly terminated ladder,
+built from eight identical open-loop transconductor cells loaded by grounded
+MIM capacitors. One tuning current sets every cell, so one calibration sets
+the whole filter.
+
+The calibration runs after each reset. A replica integrator of two of the same
+cells integrates a 200 mV step for four periods of the 10 MHz clock, and a
+four-input StrongARM comparator judges its output against the 400 mV
+reference. The step is taken from the reference by a resistive ladder, so the
+result depends on gm/C and the clock period only. A 6-bit successive
+approximation search in cal_sar sets the tuning DAC in 63 clock cycles, then
+switches the replica off, clamps it and adds half an LSB.
+
+2. Pins
+-------
+
+The pins of the block are listed below.
+
+=============  =========  ======================================================
+pin            direction  description
+=============  =========  ======================================================
+vdd, vss       supply     1.08 to 1.32 V
+inp, inn       input      differential signal, common mode vcm
+outp, outn     output     differential signal, load 0.5 pF per side
+vcm            output     common-mode reference, 0.6 VDD, about 120 kohm
+refp, refn     input      400 mV differential about vcm, draws about 2 uA
+clk            input      10 MHz calibration clock
+rst_n          input      active low, held low 5 us after vdd reaches 1.08 V
+done           output     high once the code is held
+code[5:0]      output     calibrated code
+=============  =========  ======================================================
+
+3. Performance
+--------------
+
+The table below gives each row of the specification with its result. Every
+figure is simulated on the schematic (transistors, estimated wire loads and
+junction areas) with the calibration logic co-simulated where the row says
+so, and names its bench. The core is not drawn yet, so no figure is
+extracted, and the real-number model is not built yet.
+
+@TABLE@
+
+4. Operation
+------------
+
+After rst_n rises the logic waits eight cycles, then decides one bit in nine
+cycles, MSB first: it sets the trial bit and closes the replica reset, lets
+the replica settle for two cycles, integrates the step for four cycles,
+strobes the comparator on the falling edge of the hold cycle and keeps or
+clears the bit. A comparator result of 1 means gm/C is too high, so the bit is
+cleared. At done the replica is switched off and clamped to the ladder's mid
+tap, the half-LSB source is switched on and the code is held until the next
+reset.
+
+5. Area
+-------
+
+The core is not drawn yet. Its capacitor array holds 76 MIM units of 0.5 pF
+(about 25,000 um^2 of MIM before spacing and dummies), which will dominate the
+area.
