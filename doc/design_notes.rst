@@ -123,3 +123,22 @@ it was fixed. Entries are grouped by block.
    The input ramp took 2.7 minutes a sample, four CPU-hours for the row. The
    trip point is now found by a 13-step bisection from a defined latch state,
    about 9 s a sample.
+
+2.8 Input noise above its limit at slow
+   The calibrated bench read 211 uVrms at slow against 200. The PMOS mirrors
+   of every cell were the largest source, with a gm about five times the cell
+   Gm and half of their noise flicker. A longer mirror took drain voltage from
+   the input pair, and a larger one halved the mirror pole, whose lag the
+   replica does not see, so the cutoff rose 4.6 %. Each mirror device now has
+   4 kohm of rppd in its source, which gives 185.5 uVrms at slow and raises the
+   output resistance to 3.8 Mohm. 6 kohm failed HD3 at slow, because the pair
+   was left with 20 mV above saturation.
+
+2.9 Chopping the replica loses charge at the swap
+   A replica chopped within each bit, with its step and its cell outputs
+   swapped after two periods, cancels the cells' offset (1.16 mV sigma at
+   typical against 7.27 mV). At the swap the cells' own output capacitance
+   carries charge across, and the step reading fell by 22 % when the swap ended
+   with the window. Holding the swap until the replica reset closes leaves an
+   11 % loss, which the Crep trim must absorb, and one fast mismatch sample
+   failed its operating point. The chopped replica has not landed.

@@ -38,9 +38,8 @@ The table below lists every finding of the first review of the plan.
        tail current as I^0.27 and the bias current falls at slow), so B is 9
        and the core's tail diode is 1.8 units wide.
      - ``gm_sweep`` and ``dac_sweep`` (``make review``); code printed by the
-       function and calibrated benches: 17 at typical, 61 at slow and 4 at
-       fast. The slow code lies above the plan's window of 4 to 59, which is
-       still open.
+       function and calibrated benches. The slow code lies at 61, above the
+       plan's window of 4 to 59, which is still open and listed.
    * - DR-2
      - fatal
      - The 200 mV step compresses one cell by 5 to 8 %, so the search sets the
@@ -69,9 +68,9 @@ The table below lists every finding of the first review of the plan.
      - With one pair taking both replica outputs, a replica CM error moves the
        trip point by about twice its value.
      - Pairs by polarity, replica CMFB referenced to mid, long input devices.
-     - ``comparator_cm`` at slow and fast (``make review``). The first cut
-       shifts by about 3 mV for 10 mV at slow, above the 1 mV allowed, so the
-       fallback of the plan is still open.
+     - ``comparator_cm`` at every corner: the first cut shifted by about 3 mV
+       for 10 mV at slow. With pair 1's tail copied from the pair 2 gates the
+       shift is at most 0.5 mV at every corner.
    * - DR-6
      - fatal
      - A replica enabled only after reset slews its CM and the MSB is judged
@@ -98,7 +97,8 @@ The table below lists every finding of the first review of the plan.
      - serious
      - One CMFB design for four unlike loops leaves node 1 with little margin.
      - Each node's CMFB share and diode are sized for its own loop.
-     - ``cmfb`` bench breaks the four loops at every corner.
+     - ``cmfb`` bench breaks the four loops at every corner (least margin
+       66.6 degrees, node 2 at fast).
    * - DR-10
      - minor
      - The truncating search leaves up to 1 LSB of error.
@@ -133,15 +133,17 @@ each checked here by the shortest simulation that shows it.
      - serious
      - Simple mirrors cannot meet the pole, output resistance and offset
        budgets together, so the replica offset misses 1.5 mV.
-     - Chopping the replica within each bit is the planned fix.
-     - ``replica`` bench over 30 samples: 7.3 mV sigma at typical against the
-       1.5 mV limit. Still open.
+     - Degenerated PMOS mirrors lower the offset. A replica chopped within
+       each bit cancels it, but has not landed (design notes 2.9).
+     - ``replica`` bench over 30 samples at typical: 7.27 mV sigma with the
+       first cell, 4.85 mV with degenerated mirrors, against the 1.5 mV limit.
+       Still open.
    * - 3
      - serious
      - The CM loops were to be measured at the typical code, not at the
        calibrated current.
      - The ``cmfb`` bench searches the tuning current that sets 1.00 MHz at its
        corner and breaks the loops there.
-     - ``cmfb`` bench at every corner. The replica loop at the lowest and
-       highest trial codes is not measured yet.
+     - ``cmfb`` bench at every corner, with the replica loop also at the code 0
+       and code 63 currents: least margin 69.6 degrees at typical.
 
