@@ -52,7 +52,94 @@ junction areas) with the calibration logic co-simulated where the row says
 so, and names its bench. The core is not drawn yet, so no figure is
 extracted, and the real-number model is not built yet.
 
-@TABLE@
+Figures are from the ``signoff run signoff/cirf.toml`` of commit 0fa410d, schematic. The calibrated codes were 17 at typical, 58 at slow and 4 at fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - typical
+     - slow
+     - fast
+     - status
+   * - cutoff after calibration (MHz)
+     - 0.95 to 1.05
+     - 1.0086
+     - 1.0095
+     - 1.0176
+     - met (stretch 3 % met)
+   * - whole circuit: gain at 1 MHz against 100 kHz (dB)
+     - -3.73 to -2.42
+     - -2.93
+     - -2.90
+     - -2.83
+     - met
+   * - calibration time (cycles of 10 MHz)
+     - at most 80
+     - 62.3
+     - 62.3
+     - 62.3
+     - met
+   * - third harmonic, 200 kHz, 200 mVpp (dBc)
+     - at most -38
+     - -50.3
+     - -59.0
+     - -46.1
+     - met (stretch -44 met)
+   * - input noise, 10 kHz to 1 MHz (uVrms)
+     - at most 200
+     - 188.3
+     - 210.0
+     - 194.1
+     - missed at slow, pending
+   * - supply current, replica off (uA)
+     - at most 300
+     - 166.7
+     - 
+     - 
+     - met
+   * - common-mode loop phase margin, least of six (deg)
+     - at least 45
+     - 69.6
+     - 70.6
+     - 66.6
+     - met
+   * - bias current 2 us after the supply ramp (uA)
+     - at least 2
+     - 4.83
+     - 3.52
+     - 7.21
+     - met
+   * - replica input offset, sigma of 30 samples (mV)
+     - at most 1.5
+     - 7.27
+     - 
+     - 
+     - missed, pending
+   * - comparator offset, sigma of 30 samples (mV)
+     - at most 3
+     - 1.97
+     - 
+     - 
+     - met
+   * - integrator phase at 1 MHz (deg)
+     - -93 to -87
+     - -90.42
+     - -88.92
+     - -91.06
+     - met
+   * - model agreement, yield, logic bench, reset test, flow
+     - 
+     - 
+     - 
+     - 
+     - not built, pending
+
+The calibrated response at the three corners is shown below.
+
+.. image:: response.png
+
 
 4. Operation
 ------------

@@ -67,7 +67,7 @@ it was fixed. Entries are grouped by block.
    5.1:1 between the corners, because Gm follows the tail current only as
    I^0.27 and the constant-gm current falls at slow where the cell needs more.
    The tail diode is now 1.8 units and the DAC's base 9 units, which puts the
-   codes at 17 (typical), 61 (slow) and 4 (fast).
+   codes at 17 (typical), 58 (slow) and 4 (fast).
 
 2.6 Common-mode loop copy broken at the wrong place
    The node 3 loop read a loop gain of -106 at 1 kHz. The cell fed from its
@@ -125,14 +125,14 @@ it was fixed. Entries are grouped by block.
    about 9 s a sample.
 
 2.8 Input noise above its limit at slow
-   The calibrated bench read 211 uVrms at slow against 200. The PMOS mirrors
-   of every cell were the largest source, with a gm about five times the cell
+   The calibrated bench reads 211 uVrms at slow against 200. The PMOS mirrors
+   of every cell are the largest source, with a gm about five times the cell
    Gm and half of their noise flicker. A longer mirror took drain voltage from
    the input pair, and a larger one halved the mirror pole, whose lag the
-   replica does not see, so the cutoff rose 4.6 %. Each mirror device now has
-   4 kohm of rppd in its source, which gives 185.5 uVrms at slow and raises the
-   output resistance to 3.8 Mohm. 6 kohm failed HD3 at slow, because the pair
-   was left with 20 mV above saturation.
+   replica does not see, so the cutoff rose 4.6 %. 4 kohm of rppd in each
+   mirror source gave 185.5 uVrms at slow and 3.8 Mohm of output resistance,
+   and 6 kohm failed HD3 at slow. With the degeneration the cmfb bench found
+   no operating point at two corners, so it was taken out again. Still open.
 
 2.9 Chopping the replica loses charge at the swap
    A replica chopped within each bit, with its step and its cell outputs

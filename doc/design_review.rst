@@ -8,6 +8,9 @@ CIRF design review
 1. Method
 ---------
 
+Figures below are from the sign-off run of commit 0fa410d on the schematic
+unless a bench and corner are named.
+
 The plan was read against the specification by reviewers who had no part in
 it and who were given only the requirements and the plan. Each finding below
 was worked through as a concrete case at the worst corner, with real loads,
@@ -38,8 +41,8 @@ The table below lists every finding of the first review of the plan.
        tail current as I^0.27 and the bias current falls at slow), so B is 9
        and the core's tail diode is 1.8 units wide.
      - ``gm_sweep`` and ``dac_sweep`` (``make review``); code printed by the
-       function and calibrated benches. The slow code lies at 61, above the
-       plan's window of 4 to 59, which is still open and listed.
+       function and calibrated benches: 17 at typical, 58 at slow and 4 at
+       fast, inside the window of 4 to 59 with no margin left at fast.
    * - DR-2
      - fatal
      - The 200 mV step compresses one cell by 5 to 8 %, so the search sets the
@@ -61,7 +64,7 @@ The table below lists every finding of the first review of the plan.
      - Low output resistance at node 1 lowers the DC gain and the phase of a
        replica-only bench hides it.
      - The integrator bench calibrates first and measures at the code found.
-     - Calibrated .ac DC gain (-0.65 dB at typical, -0.94 dB at slow,
+     - Calibrated .ac DC gain (-0.65 dB at typical, -0.92 dB at slow,
        -0.60 dB at fast); ``integrator`` bench at the calibrated code.
    * - DR-5
      - serious
@@ -77,7 +80,7 @@ The table below lists every finding of the first review of the plan.
        with the CMFB saturated.
      - Replica enabled during reset, clamped to mid while disabled.
      - Function bench prints the replica CM against mid at the first window:
-       -7.5 mV at typical, -0.7 mV at slow, -19.8 mV at fast. Fast is outside
+       -7.4 mV at typical, -0.8 mV at slow, -19.8 mV at fast. Fast is outside
        the 10 mV allowed and is still open.
    * - DR-7
      - serious
@@ -85,7 +88,7 @@ The table below lists every finding of the first review of the plan.
        its current during the MSB window.
      - rst_n is held low 5 us after the supply ramp.
      - Function bench starts from a 1 us ramp and releases rst_n 5 us later at
-       every corner, and calibrates (gain at 1 MHz -2.93, -2.79 and -2.83 dB).
+       every corner, and calibrates (gain at 1 MHz -2.93, -2.90 and -2.83 dB).
    * - DR-8
      - serious
      - Minimum-length switches do not conduct between 0.45 and 0.85 V at slow,
