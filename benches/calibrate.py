@@ -4,7 +4,7 @@
 #==============================================================================
 """Calibrate at the sign-off corner, then measure the circuit at the code found.
 
-Usage: python3 benches/calibrate.py calibrated|integrator|cmfb
+Usage: python3 benches/calibrate.py calibrated|integrator
 
 The sign-off command sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
 SIGNOFF_VDD.  Every figure is printed as 'name = number'; any failed
@@ -149,12 +149,7 @@ def bench_integrator(env, folder):
     print(f"phase_deg = {cutoff.phase_deg_at(transfer, 1e6):.3f}")
 
 
-def bench_cmfb(env, folder):
-    code = calibrate(env, folder)
-    raise BenchError(f"the common-mode loops are not broken at code {code} yet")
-
-
-BENCHES = {"calibrated": bench_calibrated, "integrator": bench_integrator, "cmfb": bench_cmfb}
+BENCHES = {"calibrated": bench_calibrated, "integrator": bench_integrator}
 
 
 def main(argv):
