@@ -12,8 +12,10 @@ Xbias  vdd vss vbp vcm bias_gen
 Xdac   vdd vss vbp code0 code1 code2 code3 code4 code5 half itune tune_dac
 
 * filter and replica integrator
+* each common-mode loop closes here, sense port to its node
 Xcore  vdd vss inp inn outp outn vcm mid itune rep_en ra_p ra_n rb_p rb_n
-+      rep_p rep_n cirf_core
++      rep_p rep_n n1p n1n n2p n2n n1p n1n n2p n2n outp outn rep_p rep_n
++      cirf_core
 
 * replica step, reset and clamp
 Xctl   vdd vss refp refn mid rep_en rep_rst integ ra_p ra_n rb_p rb_n

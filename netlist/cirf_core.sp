@@ -3,9 +3,14 @@
 *==============================================================================
 .include gm_cell.sp
 .include cmfb.sp
+.include replica_int.sp
 
+* Each common-mode loop is closed outside the core: the sense ports carry what
+* senses a node (its CMFB and any cell fed from its own node) and are tied to
+* the node one level up, so a bench can break every loop on the drawn core.
 .subckt cirf_core vdd vss inp inn outp outn vcm mid itune rep_en
-+ ra_p ra_n rb_p rb_n rep_p rep_n
++ ra_p ra_n rb_p rb_n rep_p rep_n n1p n1n n2p n2n
++ sense1p sense1n sense2p sense2n sense3p sense3n sense_rp sense_rn
 
 *------------------------------------------------------------------------------
 * Tail bias
@@ -20,47 +25,29 @@ XMbn2 itune itune vss vss sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88u pd
 *------------------------------------------------------------------------------
 Xg1a vdd vss inp inn n1p n1n itune vcmfb1 gm_cell
 Xg1b vdd vss inp inn n1p n1n itune vcmfb1 gm_cell
-Xg1c vdd vss n1p n1n n1n n1p itune vcmfb1 gm_cell
+Xg1c vdd vss sense1p sense1n n1n n1p itune vcmfb1 gm_cell
 Xg1d vdd vss n2p n2n n1n n1p itune vcmfb1 gm_cell
-Xcm1 vdd vss n1p n1n vcm vcmfb1 itune cmfb_node1
+Xcm1 vdd vss sense1p sense1n vcm vcmfb1 itune cmfb_node1
 
 *------------------------------------------------------------------------------
 * Node 2
 *------------------------------------------------------------------------------
 Xg2a vdd vss n1p n1n n2p n2n itune vcmfb2 gm_cell
 Xg2b vdd vss outp outn n2n n2p itune vcmfb2 gm_cell
-Xcm2 vdd vss n2p n2n vcm vcmfb2 itune cmfb_node2
+Xcm2 vdd vss sense2p sense2n vcm vcmfb2 itune cmfb_node2
 
 *------------------------------------------------------------------------------
 * Node 3, the filter output
 *------------------------------------------------------------------------------
 Xg3a vdd vss n2p n2n outp outn itune vcmfb3 gm_cell
-Xg3b vdd vss outp outn outn outp itune vcmfb3 gm_cell
-Xcm3 vdd vss outp outn vcm vcmfb3 itune cmfb_node3
+Xg3b vdd vss sense3p sense3n outn outp itune vcmfb3 gm_cell
+Xcm3 vdd vss sense3p sense3n vcm vcmfb3 itune cmfb_node3
 
 *------------------------------------------------------------------------------
 * Replica integrator
 *------------------------------------------------------------------------------
-XgrA vdd vss ra_p ra_n rep_p rep_n vbn_rep vcmfb_rep gm_cell
-XgrB vdd vss rb_p rb_n rep_p rep_n vbn_rep vcmfb_rep gm_cell
-Xcmr vdd vss rep_p rep_n mid vcmfb_rep vbn_rep cmfb_replica
-
-*------------------------------------------------------------------------------
-* Replica enable
-*------------------------------------------------------------------------------
-* near-minimum inverters, they only switch DC bias lines
-XMi1n en_b rep_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMi1p en_b rep_en vdd vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMi2n en   en_b   vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMi2p en   en_b   vdd vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* pass gate from the tuning line, DC only, L = 0.5 um for low leakage when off
-XMtgn vbn_rep en   itune vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtgp vbn_rep en_b itune vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* pull-downs while disabled, sized to hold the gate lines at 0 V
-XMpd1 vbn_rep   en_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpd2 vcmfb_rep en_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrep vdd vss ra_p ra_n rb_p rb_n rep_p rep_n sense_rp sense_rn mid itune rep_en
++    replica_int
 
 *------------------------------------------------------------------------------
 * C1, 0.5 pF units per side
@@ -135,29 +122,6 @@ XC3n5 outn vss cap_cmim w=18.2u l=18.2u
 XC3n6 outn vss cap_cmim w=18.2u l=18.2u
 
 *------------------------------------------------------------------------------
-* Crep
-*------------------------------------------------------------------------------
-* Eight units read close to 400 mV (406 mV at typical) after 400 ns at the
-* itune that sets the filter to 1.00 MHz. The trim includes compression, droop
-* and the replica parasitics.
-XCrp1 rep_p vss cap_cmim w=18.2u l=18.2u
-XCrp2 rep_p vss cap_cmim w=18.2u l=18.2u
-XCrp3 rep_p vss cap_cmim w=18.2u l=18.2u
-XCrp4 rep_p vss cap_cmim w=18.2u l=18.2u
-XCrp5 rep_p vss cap_cmim w=18.2u l=18.2u
-XCrp6 rep_p vss cap_cmim w=18.2u l=18.2u
-XCrp7 rep_p vss cap_cmim w=18.2u l=18.2u
-XCrp8 rep_p vss cap_cmim w=18.2u l=18.2u
-XCrn1 rep_n vss cap_cmim w=18.2u l=18.2u
-XCrn2 rep_n vss cap_cmim w=18.2u l=18.2u
-XCrn3 rep_n vss cap_cmim w=18.2u l=18.2u
-XCrn4 rep_n vss cap_cmim w=18.2u l=18.2u
-XCrn5 rep_n vss cap_cmim w=18.2u l=18.2u
-XCrn6 rep_n vss cap_cmim w=18.2u l=18.2u
-XCrn7 rep_n vss cap_cmim w=18.2u l=18.2u
-XCrn8 rep_n vss cap_cmim w=18.2u l=18.2u
-
-*------------------------------------------------------------------------------
 * Dummy units, shorted to vss at the array edges
 *------------------------------------------------------------------------------
 XCd1 vss vss cap_cmim w=18.2u l=18.2u
@@ -174,13 +138,9 @@ Xw_n2p  n2p   vss cparasitic c=20f
 Xw_n2n  n2n   vss cparasitic c=20f
 Xw_n3p  outp  vss cparasitic c=20f
 Xw_n3n  outn  vss cparasitic c=20f
-Xw_rp   rep_p vss cparasitic c=15f
-Xw_rn   rep_n vss cparasitic c=15f
 Xw_vbn  itune vss cparasitic c=60f
-Xw_vbr  vbn_rep vss cparasitic c=15f
 Xw_fb1  vcmfb1 vss cparasitic c=20f
 Xw_fb2  vcmfb2 vss cparasitic c=10f
 Xw_fb3  vcmfb3 vss cparasitic c=10f
-Xw_fbr  vcmfb_rep vss cparasitic c=10f
 
 .ends cirf_core

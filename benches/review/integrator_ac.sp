@@ -2,7 +2,7 @@ CIRF replica integrator phase and step reading at the itune for 1.00 MHz
 *==============================================================================
 * integrator_ac.sp  Replica integrator .ac and 400 ns step reading
 *==============================================================================
-.include ../netlist/cirf_core.sp
+.include ../../netlist/cirf_core.sp
 
 .param vcm_dc = {0.6*vdd}
 Vsup vdd 0 {vdd}
@@ -40,7 +40,8 @@ Crp  rep_p 0 15f
 Crn  rep_n 0 15f
 
 Xdut vdd 0 inp inn outp outn vcm mid itune rep_en ra_p ra_n rb_p rb_n
-+    rep_p rep_n cirf_core
++    rep_p rep_n n1p n1n n2p n2n n1p n1n n2p n2n outp outn rep_p rep_n
++     cirf_core
 
 .control
 set noaskquit

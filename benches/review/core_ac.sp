@@ -2,7 +2,7 @@ CIRF core small-signal response and the itune for a 1.00 MHz cutoff
 *==============================================================================
 * core_ac.sp  Filter .ac response and itune search
 *==============================================================================
-.include ../netlist/cirf_core.sp
+.include ../../netlist/cirf_core.sp
 
 .param vcm_dc = {0.6*vdd}
 Vsup vdd 0 {vdd}
@@ -34,7 +34,8 @@ Clp outp 0 0.5p
 Cln outn 0 0.5p
 
 Xdut vdd 0 inp inn outp outn vcm mid itune rep_en ra_p ra_n rb_p rb_n
-+    rep_p rep_n cirf_core
++    rep_p rep_n n1p n1n n2p n2n n1p n1n n2p n2n outp outn rep_p rep_n
++     cirf_core
 
 .control
 set noaskquit

@@ -2,7 +2,7 @@ CIRF gm_cell transconductance and output resistance against itune
 *==============================================================================
 * gm_sweep.sp  Unit-cell Gm and output resistance over itune
 *==============================================================================
-.include ../netlist/cirf_core.sp
+.include ../../netlist/cirf_core.sp
 
 .param vcm_dc = {0.6*vdd}
 Vsup vdd 0 {vdd}

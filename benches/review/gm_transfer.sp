@@ -2,7 +2,7 @@ CIRF gm_cell large-signal transfer against its small-signal Gm
 *==============================================================================
 * gm_transfer.sp  Unit-cell compression at 100 and 200 mV, and offset
 *==============================================================================
-.include ../netlist/cirf_core.sp
+.include ../../netlist/cirf_core.sp
 
 .param vcm_dc = {0.6*vdd}
 Vsup vdd 0 {vdd}
@@ -29,7 +29,8 @@ Rrbn mid rb_n 10k
 Rrpp mid rep_p 10k
 Rrpn mid rep_n 10k
 Xcore vdd 0 inp inn outp outn vcm mid itune rep_en ra_p ra_n rb_p rb_n
-+     rep_p rep_n cirf_core
++     rep_p rep_n n1p n1n n2p n2n n1p n1n n2p n2n outp outn rep_p rep_n
++     cirf_core
 
 *------------------------------------------------------------------------------
 * Cell under test
