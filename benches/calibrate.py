@@ -20,7 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.measure import MeasureError, Sweep, read_sweep, read_transient  # noqa: E402
+from benches.measure import MeasureError, read_sweep, read_transient  # noqa: E402
 from benches.measure import cutoff, tone  # noqa: E402
 
 HELD = ROOT / "benches" / "held"
@@ -108,11 +108,10 @@ def calibrate(env, folder):
     return code
 
 
-def held(env, code, rep_en=False, integ=False, ref_half=0.2, ref_ac=""):
+def held(env, code):
     vdd = env["SIGNOFF_VDD"]
     values = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT,
-              "REP_EN": vdd if rep_en else 0, "INTEG": vdd if integ else 0,
-              "REF_HALF": ref_half, "REF_AC": ref_ac}
+              "REP_EN": 0, "INTEG": 0, "REF_HALF": 0.2, "REF_AC": ""}
     values |= {f"CODE{bit}": vdd if code >> bit & 1 else 0 for bit in range(6)}
     return values
 
@@ -139,13 +138,12 @@ def bench_calibrated(env, folder):
 
 def bench_integrator(env, folder):
     code = calibrate(env, folder)
-    values = held(env, code, rep_en=True, integ=True, ref_half=0, ref_ac="AC 1")
+    values = held(env, code)
     (folder / "controls.sp").write_text(fill("controls.sp", values))
     values["CONTROLS"] = folder / "controls.sp"
-    simulate("replica_ac", fill("replica_ac.sp", values), folder)
-    output = read_sweep(folder / "replica_ac.txt", vector=0)
-    step = read_sweep(folder / "replica_ac.txt", vector=1)
-    transfer = Sweep(output.freq, output.value / step.value)
+    simulate("held_ac", fill("ac.sp", values), folder)
+    record = folder / "held_ac.txt"
+    transfer = cutoff.node2_integrator(*(read_sweep(record, vector=k) for k in range(3)))
     print(f"phase_deg = {cutoff.phase_deg_at(transfer, 1e6):.3f}")
 
 

@@ -174,6 +174,47 @@ def test_integrator_phase_at_one_megahertz():
     assert cutoff.phase_deg_at(inverted, 1e6) == pytest.approx(87.14, abs=0.05)
 
 
+def leapfrog_nodes(freq, pole_hz=None):
+    """V3, V1 and V2 of the ideal 1 MHz leapfrog filter; node 2 lags by an optional pole."""
+    s = 1j * freq / 1e6
+    lag = np.ones(len(freq)) if pole_hz is None else 1 / (1 + 1j * freq / pole_hz)
+    nodes = []
+    for k in range(len(freq)):
+        matrix = np.array([[s[k] + 1, 1, 0],
+                           [-lag[k], 2 * s[k], lag[k]],
+                           [0, -1, s[k] + 1]], dtype=complex)
+        nodes.append(np.linalg.solve(matrix, np.array([2, 0, 0], dtype=complex)))
+    node1, node2, node3 = np.array(nodes).T
+    return [Sweep(freq, values) for values in (node3, node1, node2)]
+
+
+def test_node2_integrator_of_the_ideal_filter():
+    freq = log_grid(1e4, 1e7, 40)
+    output, node1, node2 = leapfrog_nodes(freq)
+    assert abs(output.value[0]) == pytest.approx(1.0, rel=1e-3)
+    transfer = cutoff.node2_integrator(output, node1, node2)
+    assert cutoff.phase_deg_at(transfer, 1e6) == pytest.approx(-90.0, abs=0.01)
+    assert abs(np.interp(1e6, freq, np.abs(transfer.value))) == pytest.approx(0.5, rel=1e-3)
+    lagging = cutoff.node2_integrator(*leapfrog_nodes(freq, pole_hz=20e6))
+    assert cutoff.phase_deg_at(lagging, 1e6) == pytest.approx(-92.86, abs=0.05)
+
+
+def test_node2_integrator_with_nodes_swapped_reads_the_other_side():
+    freq = log_grid(1e4, 1e7, 40)
+    output, node1, node2 = leapfrog_nodes(freq, pole_hz=20e6)
+    swapped = cutoff.node2_integrator(node1, output, node2)
+    assert cutoff.phase_deg_at(swapped, 1e6) == pytest.approx(87.14, abs=0.05)
+
+
+def test_node2_integrator_refuses_unlike_sweeps():
+    freq = log_grid(1e4, 1e7, 40)
+    output, node1, node2 = leapfrog_nodes(freq)
+    with pytest.raises(MeasureError, match="different frequencies"):
+        cutoff.node2_integrator(output, node1, Sweep(freq * 1.01, node2.value))
+    with pytest.raises(MeasureError, match="exactly zero"):
+        cutoff.node2_integrator(output, Sweep(freq, output.value.copy()), node2)
+
+
 def test_phase_outside_the_record_fails():
     freq = log_grid(1e4, 1e5, 20)
     with pytest.raises(MeasureError, match="outside"):

@@ -58,6 +58,16 @@ def phase_deg_at(sweep, freq):
     return float(np.interp(math.log(freq), np.log(sweep.freq), phase))
 
 
+def node2_integrator(output, node1, node2):
+    """V2/(V1 - V3) of the leapfrog filter's lossless node, from three sweeps."""
+    if not (np.array_equal(output.freq, node1.freq) and np.array_equal(output.freq, node2.freq)):
+        raise MeasureError("the three sweeps have different frequencies")
+    drive = node1.value - output.value
+    if np.any(drive == 0):
+        raise MeasureError("V1 - V3 is exactly zero at some frequency")
+    return type(output)(output.freq, node2.value / drive)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.measure.cutoff")
     parser.add_argument("file")
