@@ -25,15 +25,30 @@ $(VVP): $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 #------------------------------------------------------------------------------
+# Drawn core and its own rule checks
+#------------------------------------------------------------------------------
+.PHONY: layout layout-rules layout-plot
+
+layout:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cirf_core.py
+
+layout-rules: layout
+	$(PYTHON) layout/lu_b.py $(BUILD)/gds/cirf_core.gds
+	$(PYTHON) layout/wide_spacing.py $(BUILD)/gds/cirf_core.gds
+
+layout-plot: layout
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/plot_layout.py
+
+#------------------------------------------------------------------------------
 # Tests
 #------------------------------------------------------------------------------
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-test: rtl unit signoff
+test: rtl unit layout-rules signoff
 
 #------------------------------------------------------------------------------
 # Main job: whole circuit at the typical corner
