@@ -28,8 +28,8 @@ Xcn  outn cm  cap_cmim w=12.85u l=12.85u
 XMa da   cm    st   vss  sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMb db   vref  st   vss  sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* half a tail unit, about 1.7 uA that follow itune
-XMt st   vbn   vss  vss  sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* half a tail unit, about 2.5 uA at typical that follow itune
+XMt st   vbn   vss  vss  sg13_lv_nmos w=2.4u l=4u as=0.82p ad=0.82p ps=5.48u pd=5.48u
 
 * PMOS loads
 XMla da   da    vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -58,22 +58,22 @@ Xw_fb  vcmfb vss cparasitic c=10f
 * The four loops see unlike loads, so each node sets its own diode current
 * (kpc) and diode width (wnd). Every variant gives at least 60 degrees.
 
-* node 1: eight CMFB shares on 4 pF, so a stiffer diode moves its pole up
+* node 1: eight CMFB shares on 6 pF, so a stiffer diode moves its pole up
 .subckt cmfb_node1 vdd vss outp outn vref vcmfb vbn
-Xcm vdd vss outp outn vref vcmfb vbn cmfb kpc=4 wnd=3.1u
+Xcm vdd vss outp outn vref vcmfb vbn cmfb kpc=4 wnd=3.72u
 .ends cmfb_node1
 
-* node 2: four shares on 8 pF
+* node 2: four shares on 12 pF
 .subckt cmfb_node2 vdd vss outp outn vref vcmfb vbn
-Xcm vdd vss outp outn vref vcmfb vbn cmfb kpc=2 wnd=1.7u
+Xcm vdd vss outp outn vref vcmfb vbn cmfb kpc=2 wnd=2.04u
 .ends cmfb_node2
 
-* node 3: four shares on 4 pF with the output load
+* node 3: four shares on 6 pF with the output load
 .subckt cmfb_node3 vdd vss outp outn vref vcmfb vbn
-Xcm vdd vss outp outn vref vcmfb vbn cmfb kpc=2 wnd=1.7u
+Xcm vdd vss outp outn vref vcmfb vbn cmfb kpc=2 wnd=2.04u
 .ends cmfb_node3
 
-* replica: four shares on 5 pF
+* replica: four shares on Crep
 .subckt cmfb_replica vdd vss outp outn vref vcmfb vbn
-Xcm vdd vss outp outn vref vcmfb vbn cmfb kpc=2 wnd=1.7u
+Xcm vdd vss outp outn vref vcmfb vbn cmfb kpc=2 wnd=2.04u
 .ends cmfb_replica

@@ -62,11 +62,13 @@ xw2 cd vss cparasitic c=2f
 .subckt tune_dac vdd vss vbp code0 code1 code2 code3 code4 code5 half itune
 
 *------------------------------------------------------------------------------
-* Base current, 9 units
+* Base current, 11 units
 *------------------------------------------------------------------------------
 * The base switch is held on, so the base units see the same drain voltage as
-* the steered ones. Nine units give the 5.2:1 range that the corners need.
+* the steered ones. Eleven units put the fast and bcs corners above code 4
+* and the wcs corners below code 59.
 xb8 vdd vbp sb tune_dac_x8
+xb2 vdd vbp sb tune_dac_x2
 xb1 vdd vbp sb tune_dac_unit
 xsb itune vss sb vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ always on, sized as the bit 4 switch
 

@@ -9,11 +9,11 @@ Vsup vdd 0 {vdd}
 
 * five tail units as the diode, so each cell side carries Itune/5
 Itune vdd vbn 20u
-XMb1 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMb2 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMb3 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMb4 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMb5 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMb1 vbn vbn 0 0 sg13_lv_nmos w=4.8u l=4u as=1.63p ad=1.63p ps=10.28u pd=10.28u
+XMb2 vbn vbn 0 0 sg13_lv_nmos w=4.8u l=4u as=1.63p ad=1.63p ps=10.28u pd=10.28u
+XMb3 vbn vbn 0 0 sg13_lv_nmos w=4.8u l=4u as=1.63p ad=1.63p ps=10.28u pd=10.28u
+XMb4 vbn vbn 0 0 sg13_lv_nmos w=4.8u l=4u as=1.63p ad=1.63p ps=10.28u pd=10.28u
+XMb5 vbn vbn 0 0 sg13_lv_nmos w=4.8u l=4u as=1.63p ad=1.63p ps=10.28u pd=10.28u
 
 * inputs at vcm through 1 kohm, differential AC of 1 V
 Vcm  vcm 0 {vcm_dc}

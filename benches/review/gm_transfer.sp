@@ -28,7 +28,7 @@ Rrbp mid rb_p 10k
 Rrbn mid rb_n 10k
 Rrpp mid rep_p 10k
 Rrpn mid rep_n 10k
-Xcore vdd 0 inp inn outp outn vcm mid itune rep_en ra_p ra_n rb_p rb_n
+Xcore vdd 0 inp inn outp outn vcm mid itune rep_en vdd 0 ra_p ra_n rb_p rb_n
 +     rep_p rep_n n1p n1n n2p n2n n1p n1n n2p n2n outp outn rep_p rep_n
 +     cirf_core
 
@@ -36,8 +36,8 @@ Xcore vdd 0 inp inn outp outn vcm mid itune rep_en ra_p ra_n rb_p rb_n
 * Cell under test
 *------------------------------------------------------------------------------
 Icell vdd vbn 7.2u
-XMb1 vbn vbn 0 0 sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88u pd=7.88u
-XMb2 vbn vbn 0 0 sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88u pd=7.88u
+XMb1 vbn vbn 0 0 sg13_lv_nmos w=3.84u l=4u as=1.31p ad=1.31p ps=8.36u pd=8.36u
+XMb2 vbn vbn 0 0 sg13_lv_nmos w=3.84u l=4u as=1.31p ad=1.31p ps=8.36u pd=8.36u
 
 * differential input about vcm through 1 kohm
 Vd   vd 0 0
