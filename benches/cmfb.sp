@@ -32,7 +32,7 @@ Rrbn mid rb_n 10k
 Crpp rep_p 0 15f
 Crpn rep_n 0 15f
 
-Xcore vdd 0 inp inn outp outn vcm mid itune rep_en ra_p ra_n rb_p rb_n
+Xcore vdd 0 inp inn outp outn vcm mid itune rep_en vdd 0 ra_p ra_n rb_p rb_n
 +     rep_p rep_n n1p n1n n2p n2n s1p s1n s2p s2n s3p s3n srp srn cirf_core
 
 *------------------------------------------------------------------------------
@@ -72,8 +72,8 @@ Rcode code_s code 1k
 Rhalf 0 half 1k
 Xdac  vdd_dac 0 vbp code code code code code code half itune_dac tune_dac
 Vdac  itune_dac dac_diode 0
-XMd1  dac_diode dac_diode 0 0 sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88u pd=7.88u
-XMd2  dac_diode dac_diode 0 0 sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88u pd=7.88u
+XMd1  dac_diode dac_diode 0 0 sg13_lv_nmos w=3.84u l=4u as=1.31p ad=1.31p ps=8.36u pd=8.36u
+XMd2  dac_diode dac_diode 0 0 sg13_lv_nmos w=3.84u l=4u as=1.31p ad=1.31p ps=8.36u pd=8.36u
 
 * Every filter and replica node starts at vcm, so the operating point is
 * found directly and no node is left to the transient fallback.

@@ -48,6 +48,14 @@ meas tran mid_first    FIND v(xdut.xanalog.mid) AT=t_window
 let rep_cm_error_mv = (rep_cm_first - mid_first)*1e3
 echo "rep_cm_error_mv = $&rep_cm_error_mv"
 
+* worst replica common mode against mid over the first window, five periods
+let rep_cm_offset = rep_cm - v(xdut.xanalog.mid)
+let t_window_end = t_window + 500n
+meas tran rep_cm_high MAX rep_cm_offset FROM=$&t_window TO=$&t_window_end
+meas tran rep_cm_low  MIN rep_cm_offset FROM=$&t_window TO=$&t_window_end
+let rep_cm_window_mv = max(abs(rep_cm_high), abs(rep_cm_low))*1e3
+echo "rep_cm_window_mv = $&rep_cm_window_mv"
+
 * code held after done
 meas tran code0_v FIND v(code0) AT=39u
 meas tran code1_v FIND v(code1) AT=39u

@@ -5,7 +5,7 @@ CIRF replica bench: input offset from a zero-step window
 .include ../netlist/cirf_analog.sp
 
 Xanalog vdd 0 inp inn outp outn vcm refp refn code0 code1 code2 code3 code4 code5
-+       half rep_en rep_rst integ strobe cmp cirf_analog
++       half rep_en rep_rst integ idle swap strobe cmp cirf_analog
 
 Vsup   vdd 0  {vdd}
 
@@ -21,14 +21,31 @@ Vrepen rep_en 0 {vdd}
 Vstrb  strobe 0 0
 Ccmp   cmp 0  10f
 
-* window timing as the logic makes it: reset 300 ns, window 400 ns, reading
-* half a period after the window
-Vrst   rep_rst 0  PWL(0 {vdd} 0.3u {vdd} 0.301u 0 0.8u 0 0.801u {vdd} 1.1u {vdd} 1.101u 0)
-Vinteg integ 0    PWL(0 0 0.301u 0 0.302u {vdd} 0.701u {vdd} 0.702u 0
-+                     1.101u 0 1.102u {vdd} 1.501u {vdd} 1.502u 0)
+*------------------------------------------------------------------------------
+* Window sequence as cal_sar makes it
+*------------------------------------------------------------------------------
+* Two bits of the search on the 10 MHz clock, each output 0.2 ns after its
+* edge with 0.5 ns ramps, as the logic's bridges give them. The windows open
+* at 0.3 us and 1.3 us. Each has two periods of step, one at rest with the
+* exchange on the falling edge in its middle, two periods reversed, then the
+* outputs open until the reset closes at 1.0 us and 2.0 us.
+.param tw1 = 0.3002u
+.param tw2 = 1.3002u
+.param tr  = 0.5n
+Vrst   rep_rst 0  PWL(0 {vdd} {tw1} {vdd} {tw1+tr} 0 {tw1+700n} 0 {tw1+700n+tr} {vdd}
++                     {tw2} {vdd} {tw2+tr} 0 {tw2+700n} 0 {tw2+700n+tr} {vdd})
+Vinteg integ 0    PWL(0 0 {tw1} 0 {tw1+tr} {vdd} {tw1+500n} {vdd} {tw1+500n+tr} 0
++                     {tw2} 0 {tw2+tr} {vdd} {tw2+500n} {vdd} {tw2+500n+tr} 0)
+Vidle  idle 0     PWL(0 0 {tw1+200n} 0 {tw1+200n+tr} {vdd} {tw1+300n} {vdd} {tw1+300n+tr} 0
++                     {tw1+500n} 0 {tw1+500n+tr} {vdd} {tw1+700n} {vdd} {tw1+700n+tr} 0
++                     {tw2+200n} 0 {tw2+200n+tr} {vdd} {tw2+300n} {vdd} {tw2+300n+tr} 0
++                     {tw2+500n} 0 {tw2+500n+tr} {vdd} {tw2+700n} {vdd} {tw2+700n+tr} 0)
+Vswap  swap 0     PWL(0 0 {tw1+250n} 0 {tw1+250n+tr} {vdd} {tw1+550n} {vdd} {tw1+550n+tr} 0
++                     {tw2+250n} 0 {tw2+250n+tr} {vdd} {tw2+550n} {vdd} {tw2+550n+tr} 0)
 
-* zero step in the first window, the 200 mV step in the second
-Vstep  stephalf 0  PWL(0 0 0.8u 0 0.85u 0.2)
+* zero step in the first window, the 200 mV step in the second, applied
+* while the reset is closed
+Vstep  stephalf 0  PWL(0 0 1.05u 0 1.1u 0.2)
 Brefp  refp_drive 0  V = V(vcm) + V(stephalf)
 Brefn  refn_drive 0  V = V(vcm) - V(stephalf)
 Rrefp  refp_drive refp  1k
@@ -42,12 +59,25 @@ Rinn   inn_drive inn  1k
 Cloadp outp 0  0.5p
 Cloadn outn 0  0.5p
 
-.save v(xanalog.rep_p) v(xanalog.rep_n)
-.tran 1n 1.6u 0 5n
+*------------------------------------------------------------------------------
+* Defined start
+*------------------------------------------------------------------------------
+* Every filter and replica node starts near vcm, so the operating point is
+* found directly and no node is left to the transient fallback.
+.param vstart = {0.6*vdd}
+.nodeset v(vcm)=vstart v(xanalog.mid)=vstart
+.nodeset v(xanalog.n1p)=vstart v(xanalog.n1n)=vstart
+.nodeset v(xanalog.n2p)=vstart v(xanalog.n2n)=vstart
+.nodeset v(outp)=vstart v(outn)=vstart
+.nodeset v(xanalog.rep_p)=vstart v(xanalog.rep_n)=vstart
+.nodeset v(xanalog.xcore.xrep.cell_p)=vstart v(xanalog.xcore.xrep.cell_n)=vstart
 
-* readings half a period after each window
-.meas tran read_zero FIND par('v(xanalog.rep_p)-v(xanalog.rep_n)') AT=0.75u
-.meas tran read_step FIND par('v(xanalog.rep_p)-v(xanalog.rep_n)') AT=1.55u
+.save v(xanalog.rep_p) v(xanalog.rep_n)
+.tran 1n 2.05u 0 5n
+
+* readings at the strobe, half a period after each window
+.meas tran read_zero FIND par('v(xanalog.rep_p)-v(xanalog.rep_n)') AT=0.8512u
+.meas tran read_step FIND par('v(xanalog.rep_p)-v(xanalog.rep_n)') AT=1.8512u
 .meas tran read_step_mv PARAM='read_step*1e3'
 .meas tran offset_mv PARAM='200*read_zero/read_step'
 .end

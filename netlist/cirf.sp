@@ -8,22 +8,22 @@
 *------------------------------------------------------------------------------
 * The vector order of cal_sar_cosim is MSB first on both sides:
 *   in_vec  = {cmp, rst_n, clk}
-*   out_vec = {strobe, integ, rep_rst, rep_en, half, done, code[5:0]}
+*   out_vec = {strobe, swap, idle, integ, rep_rst, rep_en, half, done, code[5:0]}
 * dac_bridge drives its outputs against node 0, so vss must be at 0 V.
 .subckt cirf_logic vdd vss clk rst_n cmp code0 code1 code2 code3 code4 code5
-+ done half rep_en rep_rst integ strobe
++ done half rep_en rep_rst integ idle swap strobe
 
 Aclk    [clk]    [clk_d]    adc_in
 Arst    [rst_n]  [rst_n_d]  adc_in
 Acmp    [cmp]    [cmp_d]    adc_in
 
 Asar    [cmp_d rst_n_d clk_d]
-+       [strobe_d integ_d rep_rst_d rep_en_d half_d done_d
++       [strobe_d swap_d idle_d integ_d rep_rst_d rep_en_d half_d done_d
 +        code5_d code4_d code3_d code2_d code1_d code0_d]  cal_sar_vvp
 
-Aout    [strobe_d integ_d rep_rst_d rep_en_d half_d done_d
+Aout    [strobe_d swap_d idle_d integ_d rep_rst_d rep_en_d half_d done_d
 +        code5_d code4_d code3_d code2_d code1_d code0_d]
-+       [strobe integ rep_rst rep_en half done
++       [strobe swap idle integ rep_rst rep_en half done
 +        code5 code4 code3 code2 code1 code0]              dac_out
 
 * Thresholds at mid-supply with no dead band, so a slow edge never reads X.
@@ -46,11 +46,11 @@ Aout    [strobe_d integ_d rep_rst_d rep_en_d half_d done_d
 + code0 code1 code2 code3 code4 code5
 
 Xanalog vdd vss inp inn outp outn vcm refp refn
-+       code0 code1 code2 code3 code4 code5 half rep_en rep_rst integ strobe cmp
-+       cirf_analog
++       code0 code1 code2 code3 code4 code5 half rep_en rep_rst integ idle swap
++       strobe cmp cirf_analog
 
 Xlogic  vdd vss clk rst_n cmp code0 code1 code2 code3 code4 code5
-+       done half rep_en rep_rst integ strobe
++       done half rep_en rep_rst integ idle swap strobe
 +       cirf_logic
 
 * Wire loads: clock and reset routes to the logic, comparator output

@@ -5,7 +5,7 @@
 * this file holds the wiring only.
 
 .subckt cirf_analog vdd vss inp inn outp outn vcm refp refn
-+ code0 code1 code2 code3 code4 code5 half rep_en rep_rst integ strobe cmp
++ code0 code1 code2 code3 code4 code5 half rep_en rep_rst integ idle swap strobe cmp
 
 * bias and tuning
 Xbias  vdd vss vbp vcm bias_gen
@@ -13,13 +13,14 @@ Xdac   vdd vss vbp code0 code1 code2 code3 code4 code5 half itune tune_dac
 
 * filter and replica integrator
 * each common-mode loop closes here, sense port to its node
-Xcore  vdd vss inp inn outp outn vcm mid itune rep_en ra_p ra_n rb_p rb_n
+Xcore  vdd vss inp inn outp outn vcm mid itune rep_en rep_link rep_swap
++      ra_p ra_n rb_p rb_n
 +      rep_p rep_n n1p n1n n2p n2n n1p n1n n2p n2n outp outn rep_p rep_n
 +      cirf_core
 
-* replica step, reset and clamp
-Xctl   vdd vss refp refn mid rep_en rep_rst integ ra_p ra_n rb_p rb_n
-+      rep_p rep_n replica_ctl
+* replica step, exchange control, reset and clamp
+Xctl   vdd vss refp refn mid rep_en rep_rst integ idle swap
++      ra_p ra_n rb_p rb_n rep_p rep_n rep_link rep_swap replica_ctl
 
 * decision, pairs by polarity
 Xcmp   vdd vss strobe rep_p refp refn rep_n cmp strongarm

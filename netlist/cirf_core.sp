@@ -8,17 +8,17 @@
 * Each common-mode loop is closed outside the core: the sense ports carry what
 * senses a node (its CMFB and any cell fed from its own node) and are tied to
 * the node one level up, so a bench can break every loop on the drawn core.
-.subckt cirf_core vdd vss inp inn outp outn vcm mid itune rep_en
+.subckt cirf_core vdd vss inp inn outp outn vcm mid itune rep_en rep_link rep_swap
 + ra_p ra_n rb_p rb_n rep_p rep_n n1p n1n n2p n2n
 + sense1p sense1n sense2p sense2n sense3p sense3n sense_rp sense_rn
 
 *------------------------------------------------------------------------------
 * Tail bias
 *------------------------------------------------------------------------------
-* The itune net is vbn. The diode is 1.8 tail units wide, so each cell side
-* carries itune/1.8 and the DAC's 9-unit base with 63 steps spans the corners.
-XMbn1 itune itune vss vss sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88u pd=7.88u  $ 0.9 tail unit, same L as the tails
-XMbn2 itune itune vss vss sg13_lv_nmos w=3.6u l=4u as=1.22p ad=1.22p ps=7.88u pd=7.88u  $ 0.9 tail unit, same L as the tails
+* The itune net is vbn. The diode is 1.6 tail units wide, so each cell side
+* carries itune/1.6 and the DAC's 11-unit base with 63 steps spans the corners.
+XMbn1 itune itune vss vss sg13_lv_nmos w=3.84u l=4u as=1.31p ad=1.31p ps=8.36u pd=8.36u  $ 0.8 tail unit, same L as the tails
+XMbn2 itune itune vss vss sg13_lv_nmos w=3.84u l=4u as=1.31p ad=1.31p ps=8.36u pd=8.36u  $ 0.8 tail unit, same L as the tails
 
 *------------------------------------------------------------------------------
 * Node 1
@@ -47,32 +47,40 @@ Xcm3 vdd vss sense3p sense3n vcm vcmfb3 itune cmfb_node3
 * Replica integrator
 *------------------------------------------------------------------------------
 Xrep vdd vss ra_p ra_n rb_p rb_n rep_p rep_n sense_rp sense_rn mid itune rep_en
-+    replica_int
++    rep_link rep_swap replica_int
 
 *------------------------------------------------------------------------------
 * C1, 0.5 pF units per side
 *------------------------------------------------------------------------------
-* An 18.2 um square unit is 0.5 pF. Seven units with the cell, sense and wire
-* capacitance give about 4 pF.
-XC1p1 n1p vss cap_cmim w=18.2u l=18.2u
-XC1p2 n1p vss cap_cmim w=18.2u l=18.2u
-XC1p3 n1p vss cap_cmim w=18.2u l=18.2u
-XC1p4 n1p vss cap_cmim w=18.2u l=18.2u
-XC1p5 n1p vss cap_cmim w=18.2u l=18.2u
-XC1p6 n1p vss cap_cmim w=18.2u l=18.2u
-XC1p7 n1p vss cap_cmim w=18.2u l=18.2u
-XC1n1 n1n vss cap_cmim w=18.2u l=18.2u
-XC1n2 n1n vss cap_cmim w=18.2u l=18.2u
-XC1n3 n1n vss cap_cmim w=18.2u l=18.2u
-XC1n4 n1n vss cap_cmim w=18.2u l=18.2u
-XC1n5 n1n vss cap_cmim w=18.2u l=18.2u
-XC1n6 n1n vss cap_cmim w=18.2u l=18.2u
-XC1n7 n1n vss cap_cmim w=18.2u l=18.2u
+* An 18.2 um square unit is 0.5 pF. Eleven units with the cell, sense and wire
+* capacitance give Cu = 6 pF.
+XC1p01 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p02 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p03 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p04 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p05 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p06 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p07 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p08 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p09 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p10 n1p vss cap_cmim w=18.2u l=18.2u
+XC1p11 n1p vss cap_cmim w=18.2u l=18.2u
+XC1n01 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n02 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n03 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n04 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n05 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n06 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n07 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n08 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n09 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n10 n1n vss cap_cmim w=18.2u l=18.2u
+XC1n11 n1n vss cap_cmim w=18.2u l=18.2u
 
 *------------------------------------------------------------------------------
 * C2
 *------------------------------------------------------------------------------
-* fifteen units, twice C1 once the smaller cell load of node 2 is counted
+* 23 units, twice C1 once the smaller cell load of node 2 is counted
 XC2p01 n2p vss cap_cmim w=18.2u l=18.2u
 XC2p02 n2p vss cap_cmim w=18.2u l=18.2u
 XC2p03 n2p vss cap_cmim w=18.2u l=18.2u
@@ -88,6 +96,14 @@ XC2p12 n2p vss cap_cmim w=18.2u l=18.2u
 XC2p13 n2p vss cap_cmim w=18.2u l=18.2u
 XC2p14 n2p vss cap_cmim w=18.2u l=18.2u
 XC2p15 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p16 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p17 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p18 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p19 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p20 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p21 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p22 n2p vss cap_cmim w=18.2u l=18.2u
+XC2p23 n2p vss cap_cmim w=18.2u l=18.2u
 XC2n01 n2n vss cap_cmim w=18.2u l=18.2u
 XC2n02 n2n vss cap_cmim w=18.2u l=18.2u
 XC2n03 n2n vss cap_cmim w=18.2u l=18.2u
@@ -103,23 +119,39 @@ XC2n12 n2n vss cap_cmim w=18.2u l=18.2u
 XC2n13 n2n vss cap_cmim w=18.2u l=18.2u
 XC2n14 n2n vss cap_cmim w=18.2u l=18.2u
 XC2n15 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n16 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n17 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n18 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n19 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n20 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n21 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n22 n2n vss cap_cmim w=18.2u l=18.2u
+XC2n23 n2n vss cap_cmim w=18.2u l=18.2u
 
 *------------------------------------------------------------------------------
 * C3, the 0.5 pF output load outside the core counted in
 *------------------------------------------------------------------------------
-* six units, one fewer than C1 for the output load
-XC3p1 outp vss cap_cmim w=18.2u l=18.2u
-XC3p2 outp vss cap_cmim w=18.2u l=18.2u
-XC3p3 outp vss cap_cmim w=18.2u l=18.2u
-XC3p4 outp vss cap_cmim w=18.2u l=18.2u
-XC3p5 outp vss cap_cmim w=18.2u l=18.2u
-XC3p6 outp vss cap_cmim w=18.2u l=18.2u
-XC3n1 outn vss cap_cmim w=18.2u l=18.2u
-XC3n2 outn vss cap_cmim w=18.2u l=18.2u
-XC3n3 outn vss cap_cmim w=18.2u l=18.2u
-XC3n4 outn vss cap_cmim w=18.2u l=18.2u
-XC3n5 outn vss cap_cmim w=18.2u l=18.2u
-XC3n6 outn vss cap_cmim w=18.2u l=18.2u
+* ten units, one fewer than C1 for the output load
+XC3p01 outp vss cap_cmim w=18.2u l=18.2u
+XC3p02 outp vss cap_cmim w=18.2u l=18.2u
+XC3p03 outp vss cap_cmim w=18.2u l=18.2u
+XC3p04 outp vss cap_cmim w=18.2u l=18.2u
+XC3p05 outp vss cap_cmim w=18.2u l=18.2u
+XC3p06 outp vss cap_cmim w=18.2u l=18.2u
+XC3p07 outp vss cap_cmim w=18.2u l=18.2u
+XC3p08 outp vss cap_cmim w=18.2u l=18.2u
+XC3p09 outp vss cap_cmim w=18.2u l=18.2u
+XC3p10 outp vss cap_cmim w=18.2u l=18.2u
+XC3n01 outn vss cap_cmim w=18.2u l=18.2u
+XC3n02 outn vss cap_cmim w=18.2u l=18.2u
+XC3n03 outn vss cap_cmim w=18.2u l=18.2u
+XC3n04 outn vss cap_cmim w=18.2u l=18.2u
+XC3n05 outn vss cap_cmim w=18.2u l=18.2u
+XC3n06 outn vss cap_cmim w=18.2u l=18.2u
+XC3n07 outn vss cap_cmim w=18.2u l=18.2u
+XC3n08 outn vss cap_cmim w=18.2u l=18.2u
+XC3n09 outn vss cap_cmim w=18.2u l=18.2u
+XC3n10 outn vss cap_cmim w=18.2u l=18.2u
 
 *------------------------------------------------------------------------------
 * Dummy units, shorted to vss at the array edges

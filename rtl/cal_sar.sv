@@ -14,6 +14,8 @@ module cal_sar (
     output logic       rep_en,
     output logic       rep_rst,
     output logic       integ,
+    output logic       idle,
+    output logic       swap,
     output logic       strobe
 );
 
@@ -23,15 +25,18 @@ module cal_sar (
     localparam int SYNC_STAGES      = 2;
     localparam int WAKE_CYCLES      = 8;
     localparam int SETTLE_CYCLES    = 2;
-    localparam int INTEGRATE_CYCLES = 4;
+    localparam int STEP_CYCLES      = 2;
+    localparam int REVERSE_CYCLES   = 2;
 
     localparam logic [5:0] RESET_CODE = 6'b100000;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         WAKE,
         TRIAL,
         SETTLE,
-        INTEGRATE,
+        STEP,
+        REST,
+        REVERSE,
         HOLD,
         DECIDE,
         FINISHED
@@ -72,6 +77,7 @@ module cal_sar (
             rep_en    <= 1'b1;
             rep_rst   <= 1'b1;
             integ     <= 1'b0;
+            idle      <= 1'b0;
         end else begin
             timer <= timer + 3'd1;
 
@@ -89,17 +95,33 @@ module cal_sar (
 
                 SETTLE:
                     if (timer == 3'(SETTLE_CYCLES - 1)) begin
-                        state   <= INTEGRATE;
+                        state   <= STEP;
                         timer   <= '0;
                         rep_rst <= 1'b0;
                         integ   <= 1'b1;
                     end
 
-                INTEGRATE:
-                    if (timer == 3'(INTEGRATE_CYCLES - 1)) begin
+                STEP:
+                    if (timer == 3'(STEP_CYCLES - 1)) begin
+                        state <= REST;
+                        timer <= '0;
+                        idle  <= 1'b1;
+                    end
+
+                REST: begin
+                    state <= REVERSE;
+                    timer <= '0;
+                    idle  <= 1'b0;
+                end
+
+                // idle rises with the window's close and stays high until the
+                // reset closes, which holds the replica outputs open.
+                REVERSE:
+                    if (timer == 3'(REVERSE_CYCLES - 1)) begin
                         state <= HOLD;
                         timer <= '0;
                         integ <= 1'b0;
+                        idle  <= 1'b1;
                     end
 
                 HOLD: begin
@@ -112,6 +134,7 @@ module cal_sar (
                 DECIDE: begin
                     timer   <= '0;
                     rep_rst <= 1'b1;
+                    idle    <= 1'b0;
                     if (cmp)
                         code[bit_index] <= 1'b0;
                     if (bit_index == 3'd0) begin
@@ -138,15 +161,20 @@ module cal_sar (
     end
 
     //--------------------------------------------------------------------------
-    // Comparator strobe
+    // Output exchange and comparator strobe
     //--------------------------------------------------------------------------
-    // Launched on the falling edge so that the decision is taken half a
-    // period after the window closes, and dropped one period later.
+    // Both are launched on the falling edge. swap rises in the middle of the
+    // rest period, so each orientation lasts 2.5 periods, and falls in the
+    // hold period while the outputs are open. The strobe comes half a period
+    // after the window closes and is dropped one period later.
     always_ff @(negedge clk or negedge run_n) begin
-        if (!run_n)
+        if (!run_n) begin
+            swap   <= 1'b0;
             strobe <= 1'b0;
-        else
+        end else begin
+            swap   <= (state == REST) || (state == REVERSE);
             strobe <= (state == HOLD);
+        end
     end
 
 endmodule

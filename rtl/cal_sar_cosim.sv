@@ -6,7 +6,7 @@
 
 module cal_sar_cosim (
     input  logic [2:0]  in_vec,
-    output logic [11:0] out_vec
+    output logic [13:0] out_vec
 );
 
     logic [5:0] code;
@@ -15,6 +15,8 @@ module cal_sar_cosim (
     logic       rep_en;
     logic       rep_rst;
     logic       integ;
+    logic       idle;
+    logic       swap;
     logic       strobe;
 
     cal_sar sar (
@@ -27,9 +29,11 @@ module cal_sar_cosim (
         .rep_en  (rep_en),
         .rep_rst (rep_rst),
         .integ   (integ),
+        .idle    (idle),
+        .swap    (swap),
         .strobe  (strobe)
     );
 
-    assign out_vec = {strobe, integ, rep_rst, rep_en, half, done, code};
+    assign out_vec = {strobe, swap, idle, integ, rep_rst, rep_en, half, done, code};
 
 endmodule

@@ -8,7 +8,7 @@ CIRF transfer at the held code
 .include @CONTROLS@
 
 Xanalog vdd 0 inp inn outp outn vcm refp refn code0 code1 code2 code3 code4 code5
-+       half rep_en rep_rst integ strobe cmp cirf_analog
++       half rep_en rep_rst integ idle swap strobe cmp cirf_analog
 
 * differential input from one source, so noise refers to it
 Vdiff  diff 0  DC 0 AC 1

@@ -15,6 +15,8 @@ Vhalf   half 0   {vdd}
 Vrepen  rep_en 0  @REP_EN@
 Vreprst rep_rst 0  0
 Vinteg  integ 0  @INTEG@
+Vidle   idle 0   0
+Vswap   swap 0   0
 Vstrobe strobe 0  0
 Ccmp    cmp 0  10f
 

@@ -21,7 +21,9 @@ Clp  outp 0 0.5p
 Cln  outn 0 0.5p
 
 * replica off, its inputs and outputs held at mid as replica_ctl holds them
-Ven  rep_en 0 0
+Ven   rep_en 0 0
+Vlink rep_link 0 {vdd}
+Vswap rep_swap 0 0
 Rrap mid ra_p 10k
 Rran mid ra_n 10k
 Rrbp mid rb_p 10k
@@ -30,7 +32,7 @@ Rrpp mid rep_p 20k
 Rrpn mid rep_n 20k
 
 * every common-mode loop closed, as cirf_analog closes it
-Xcore vdd 0 inp inn outp outn vcm mid itune rep_en ra_p ra_n rb_p rb_n
+Xcore vdd 0 inp inn outp outn vcm mid itune rep_en rep_link rep_swap ra_p ra_n rb_p rb_n
 +     rep_p rep_n n1p n1n n2p n2n n1p n1n n2p n2n outp outn rep_p rep_n cirf_core
 
 .nodeset v(n1p)={vcm_dc} v(n1n)={vcm_dc} v(n2p)={vcm_dc} v(n2n)={vcm_dc}

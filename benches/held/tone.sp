@@ -8,7 +8,7 @@ CIRF 200 kHz tone at the held code
 .include @CONTROLS@
 
 Xanalog vdd 0 inp inn outp outn vcm refp refn code0 code1 code2 code3 code4 code5
-+       half rep_en rep_rst integ strobe cmp cirf_analog
++       half rep_en rep_rst integ idle swap strobe cmp cirf_analog
 
 * 200 mVpp differential
 Vtone  tone 0  SIN(0 100m 200k 0)

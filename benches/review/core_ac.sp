@@ -33,7 +33,7 @@ Rrpn mid rep_n 10k
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 
-Xdut vdd 0 inp inn outp outn vcm mid itune rep_en ra_p ra_n rb_p rb_n
+Xdut vdd 0 inp inn outp outn vcm mid itune rep_en vdd 0 ra_p ra_n rb_p rb_n
 +    rep_p rep_n n1p n1n n2p n2n n1p n1n n2p n2n outp outn rep_p rep_n
 +     cirf_core
 

@@ -39,7 +39,7 @@ Rrbn rbn_s rb_n 10k
 Crp  rep_p 0 15f
 Crn  rep_n 0 15f
 
-Xdut vdd 0 inp inn outp outn vcm mid itune rep_en ra_p ra_n rb_p rb_n
+Xdut vdd 0 inp inn outp outn vcm mid itune rep_en vdd 0 ra_p ra_n rb_p rb_n
 +    rep_p rep_n n1p n1n n2p n2n n1p n1n n2p n2n outp outn rep_p rep_n
 +     cirf_core
 
