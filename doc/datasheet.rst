@@ -20,9 +20,11 @@ The calibration runs after each reset. A replica integrator of two of the same
 cells integrates a 200 mV step for four periods of the 10 MHz clock, and a
 four-input StrongARM comparator judges its output against the 400 mV
 reference. The step is taken from the reference by a resistive ladder, so the
-result depends on gm/C and the clock period only. A 6-bit successive
-approximation search in cal_sar sets the tuning DAC in 63 clock cycles, then
-switches the replica off, clamps it and adds half an LSB.
+result depends on gm/C and the clock period only. The replica is chopped
+within each bit: halfway through the window its inputs are reversed and its
+outputs exchanged on Crep, so the cells' own offset cancels. A 6-bit
+successive approximation search in cal_sar sets the tuning DAC in 69 clock
+cycles, then switches the replica off, clamps it and adds half an LSB.
 
 2. Pins
 -------
@@ -144,14 +146,27 @@ The calibrated response at the three corners is shown below.
 4. Operation
 ------------
 
-After rst_n rises the logic waits eight cycles, then decides one bit in nine
-cycles, MSB first: it sets the trial bit and closes the replica reset, lets
-the replica settle for two cycles, integrates the step for four cycles,
-strobes the comparator on the falling edge of the hold cycle and keeps or
-clears the bit. A comparator result of 1 means gm/C is too high, so the bit is
-cleared. At done the replica is switched off and clamped to the ladder's mid
-tap, the half-LSB source is switched on and the code is held until the next
-reset.
+After rst_n rises the logic waits eight cycles, then decides one bit in ten
+cycles, MSB first. The table below gives the cycles of one bit.
+
+=====  =======  ===============================================================
+cycle  phase    action
+=====  =======  ===============================================================
+1      trial    trial bit set, replica reset closed
+2, 3   settle   DAC and replica settle with the reset closed
+4, 5   step     reset open, the ladder's step drives both cells
+6      rest     every replica input at mid; the cells' outputs are exchanged
+                on Crep on the falling edge, break-before-make
+7, 8   reverse  the step reversed at the inputs, so Crep keeps charging the
+                same way while the cells' offset current reverses
+9      hold     outputs open, comparator strobed on the falling edge
+10     decide   bit kept, or cleared when gm/C is too high
+=====  =======  ===============================================================
+
+The two orientations each last 2.5 periods, so the cells' offset cancels
+within the bit. The search takes 8 + 6 x 10 + 1 = 69 cycles. At done the
+replica is switched off and clamped to the ladder's mid tap, the half-LSB
+source is switched on and the code is held until the next reset.
 
 5. Area
 -------

@@ -142,3 +142,106 @@ it was fixed. Entries are grouped by block.
    with the window. Holding the swap until the replica reset closes leaves an
    11 % loss, which the Crep trim must absorb, and one fast mismatch sample
    failed its operating point. The chopped replica has not landed.
+
+2.10 Common-mode loops measured on copies of the core
+   The cmfb bench held its own copy of every node's cells, capacitors and
+   CMFB, so each change to the core had to be made twice, and its operating
+   point was found only by ngspice's transient fallback. cirf_core now brings
+   out the sense side of each loop (its CMFB and any cell fed from its own
+   node) as ports, which cirf_analog ties to the node. The bench breaks each
+   loop at those ports on the core itself, with vcm node sets, and finds its
+   operating point directly.
+
+2.11 No room for mirror degeneration at 1.08 V
+   The planned 0.12 V of rppd in the PMOS mirror sources does not fit beside
+   the high-side margin. At 1.08 V the high-side output at mid + 200 mV
+   leaves the mirror 0.232 V, while the model's saturation voltage is about
+   0.1 V even in weak inversion and 0.15 to 0.2 V at the cell's current. A
+   wider mirror lowers it but pulls the mirror pole to 10 to 25 MHz, a lag
+   the replica does not see. The mirrors are left undegenerated, and Cu was
+   raised to 6 pF with a lighter pair degeneration instead. The high-side
+   margin at slow, 1.08 V is still short of 100 mV (27 mV at 0 C).
+
+2.12 Noise set by the current spread, not by the device size
+   With gm*R/2 = 1.1 the wcs corners needed 2.2 to 3 times the typical
+   current, because Gm saturates towards 2/R, and the mirror noise grew with
+   that current. A degeneration resistor of 23 kohm (gm*R/2 = 0.75 at
+   typical) brought the worst crossing to 186 uVrms. A larger pair gave
+   168 uVrms but an HD3 of -32 dBc, and a 48.5 um resistor gave -39.2 dBc at
+   slow transistors with bcs passives but 198 uVrms at fast transistors with
+   wcs passives and a slow code above 63, so both were reverted.
+
+2.13 Sinks that cannot be degenerated
+   Degenerating the output sinks means dropping the cascode (about 2 to
+   4 Mohm per side) or biasing the cascode gate above vbn. The cell has no
+   such bias port, and the cascode source already sits at the sink's
+   saturation voltage, so the sinks stay undegenerated. A separate cascode
+   bias, or a common mode nearer 0.5 VDD, are the remaining routes to the
+   6 Mohm output resistance and the swing margins.
+
+2.14 Where the chopped replica's charge went
+   A deck that stops at the exchange (typical) shows the reading fall from
+   206.7 to 196.7 mV within 5 ns of it. The charge on the cell-side
+   capacitance (the cells' output devices and the switches) crosses from one
+   side of Crep to the other. With 10 um switches carrying about 0.9 pF of
+   channel the same mechanism gives about 12 % of the reading, which matches
+   the 11 % lost by the first chopped trial. The switches are now 0.3 um
+   long, which gave the least resistance for its channel charge in a length
+   sweep, and Cp is 105 to 125 fF a side, about 80 fF of it the cells' own
+   output devices.
+
+2.15 Latching non-overlap stage
+   A cross-coupled NOR non-overlap stage made the cmfb bench's operating
+   point fail at code 0 (timestep too small). It was replaced by a stage
+   without feedback, in which a side closes only when swap and its copy
+   through two slow inverters agree.
+
+2.16 Input charge lost at the step edges
+   Each step opening drew the cells' input charge through the ladder tap's
+   37.5 kohm, but each close returned it straight to the stiff mid node. That
+   cost 1.5 % of the reading at typical, twice the plain window's loss,
+   because chopping doubles the step openings. Each rest path to mid now has
+   27 kohm of rppd, which brings the net to about 0 at typical.
+
+2.17 Exchange gap too long
+   The gap between the two sides of the exchange was 3.66 ns at slow,
+   1.08 V, 0 C with 2 um slow inverters. At 1.5 um it is 2.3 ns.
+
+4. Drawn core
+-------------
+
+4.1 Net names inside the replica logic
+   One NOR input of the replica's control logic was drawn on the
+   subcircuit's own port name instead of the core's net, which left an
+   inverter input floating. LVS found it, and the script now uses the core's
+   net names throughout.
+
+4.2 Shunt capacitor shorted to the array plane
+   The first CMFB shunt capacitor's Metal5 island touched the vss plane of
+   the MIM array, which shorted that CMFB's sense midpoint to vss. LVS found
+   it, and the islands now keep 8 um from the plane.
+
+4.3 First kit DRC pass
+   pSD spacing between PMOS PCells 0.6 um apart, minimum Metal2 area at gate
+   via stacks, minimum Metal1 area on 0.3 um fingers, a Metal1 notch between
+   a tie strap and the tap strip, and a Metal3 track too short where a
+   vertical landed on its only pin. One pSD now covers the PMOS row, the
+   pads and via patches are larger, the taps start 0.5 um outside the row,
+   and every track has a minimum length.
+
+4.4 Gate contacts of short devices
+   The kit's MOS PCells draw no gate contact, and for L under 0.45 um a via
+   stack on the gate sits within 0.21 um of the drain and source stubs. Such
+   gates are jogged in poly to a pad beyond the right strip.
+
+4.5 Wiring on the source and integrating nodes
+   Degeneration resistors packed at one end put 150 to 170 fF on the cells'
+   source nodes, so each now sits under its own cell. Long neighbouring
+   tracks at a 0.5 um pitch gave 540 fF on n2p, 178 fF of it to n2n. The
+   pitch is now 0.8 um and the CMFB sit beside their cells.
+
+4.6 Wide-metal check blind to two wide lines
+   KLayout's shielded separation check hid a wide line facing another wide
+   line, because the wide line's own edge shields it. The script runs the
+   check unshielded, and a known-answer test holds two 0.5 um Metal2 lines
+   0.2 um apart.

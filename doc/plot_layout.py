@@ -8,7 +8,7 @@ import pya
 
 GDS = "build/gds/cirf_core.gds"
 PNG = "doc/layout.png"
-WIDTH, HEIGHT = 900, 540
+WIDTH, HEIGHT = 900, 450
 
 # layers shown, drawn from the bottom up
 SHOWN = [(31, 0), (1, 0), (5, 0), (28, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0), (134, 0)]

@@ -29,12 +29,16 @@ AMP_TAIL_W             = 2.4
 AMP_LOAD_W, AMP_LOAD_L = 2.0, 2.0
 DIODE_L                = 4.0
 CMFB_KPC = {"cm1": 4, "cm2": 2, "cm3": 2, "cmr": 2}
-CMFB_WND = {"cm1": 3.72, "cm2": 2.04, "cm3": 2.04, "cmr": 2.04}
+CMFB_WND = {"cm1": 3.72, "cm2": 2.04, "cm3": 2.04, "cmr": 2.85}
+SLOW_MIRROR_W, SLOW_MIRROR_L = 0.5, 2.0   # replica CMFB slow path, PMOS mirrors
+SLOW_SINK_W,   SLOW_SINK_L   = 0.5, 4.0   # and its NMOS mirror
+SLOW_OUT_W,    SLOW_OUT_L    = 1.0, 4.0   # and its output device
+SLOW_CAP_SIDE                = 36.4       # and its cap_cmim to vss
 
 BIAS_W,     BIAS_L     = 3.84, 4.0    # tail-bias diode, two devices
 INV_NW,     INV_PW     = 0.5, 1.0     # replica enable and control inverters
 DRV_NW,     DRV_PW     = 1.0, 2.0     # exchange gate drivers
-SLOW_NW,    SLOW_PW,    SLOW_L = 0.3, 0.6, 2.0
+SLOW_NW,    SLOW_PW,    SLOW_L = 0.3, 0.6, 1.5
 NOR_NW,     NOR_PW     = 0.5, 1.5
 GATE_L                 = 0.13
 PASS_W,     PASS_L     = 2.0, 0.5     # replica enable pass gate
@@ -42,9 +46,13 @@ PULL_W                 = 1.0          # replica enable pull-downs
 XSW_NW,     XSW_PW,     XSW_L = 2.0, 4.0, 0.3   # output exchange switches
 
 UNIT_SIDE  = 18.2                     # 0.5 pF cap_cmim unit
-UNITS      = {"n1": 11, "n2": 23, "out": 10, "rep": 7}   # units per side
-TRIM_SIDE  = 11.2                     # Crep trim cap_cmim, one per side
-ARRAY_COLUMNS, ARRAY_ROWS = 16, 7     # inner grid; a ring of dummies surrounds it
+UNITS      = {"n1": 11, "n2": 23, "out": 10, "rep": 11}   # units per side
+TRIM_SIDE  = 17.5                     # Crep trim cap_cmim, one per side
+ARRAY_ROWS = 4                        # inner rows; a ring of dummies surrounds the array
+
+# array blocks from the left: node, columns, units per side, order of the sides
+ARRAY_BLOCKS = [("n1", 6, 11, "np"), ("n2", 6, 12, "pn"), ("rep", 6, 11, "pn"),
+                ("n2", 6, 11, "np"), ("out", 6, 10, "pn")]
 
 #------------------------------------------------------------------------------
 # Drawing rules and pitches (nm)
@@ -60,7 +68,11 @@ SPINE_PITCH  = 600
 CHANNEL_EDGE = 700
 UNIT_PITCH   = 19400
 PLANE_MARGIN = 4000
-STRAP_SLOTS  = (2000, 6000, 10000, 14000)
+RISER_CLEAR  = 2000     # node risers from any other Metal4 line
+STRAP_SLOT   = 9100     # strap in a unit column, over the trim's plate too
+BUS_PITCH    = 3200
+BUS_EDGE     = 1500
+BUS_LANES    = [("n1p", "rep_p", "outp"), ("n2p",), ("n1n", "rep_n", "outn"), ("n2n",)]
 POWER_NETS   = ("vss", "vdd")
 
 OUTPUT = "build/gds/cirf_core.gds"
@@ -77,7 +89,7 @@ LAYERS = {
     "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
     "topvia1": (125, 0), "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
-    "label4": (50, 25),
+    "label4": (50, 25), "label7": (134, 25),
 }
 index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
@@ -215,6 +227,44 @@ class Resistor:
             square("via1", px, y + py, 190)
 
 
+class Shunts:
+    """A CMFB's two shunt caps side by side on one bottom plate, the cm plate tied at the middle.
+    Each top plate leaves upwards on TopMetal1 to a via stack at its pin.
+    """
+
+    def __init__(self, sense_p, cm, sense_n):
+        self.nets = (sense_p, cm, sense_n)
+        self.side = nm(SHUNT_SIDE)
+        self.cell = pcell("cmim", w=SHUNT_SIDE, l=SHUNT_SIDE)
+        self.width = 2 * self.side + 3800
+        self.pin_y = SEGMENT_MAX - 300
+        self.cap_y = self.pin_y - 1700 - self.side
+
+    def pins(self, x):
+        middle = x + 600 + self.side + 1000
+        plate = x + 4600
+        return [(plate, self.pin_y, self.nets[0], "metal2"), (middle, self.pin_y, self.nets[1], "metal2"),
+                (2 * middle - plate, self.pin_y, self.nets[2], "metal2")]
+
+    def draw(self, x, y):
+        pin_y, cap_y = y + self.pin_y, y + self.cap_y
+        for k in range(2):
+            place(self.cell, x + 600 + k * (self.side + 2000), cap_y)
+        rect("metal5", x, cap_y - 600, x + 2 * self.side + 3200, cap_y + self.side + 600)
+        for k, (px, _, _, _) in enumerate(self.pins(x)):
+            square("via2", px, pin_y, 190)
+            square("via3", px, pin_y, 190)
+            square("via4", px, pin_y, 190)
+            square("metal3", px, pin_y, 390)
+            square("metal4", px, pin_y, 390)
+            if k == 1:
+                rect("metal5", px - 1000, cap_y + self.side, px + 1000, pin_y + 500)
+                continue
+            rect("metal5", px - 500, pin_y - 500, px + 500, pin_y + 1500)
+            rect("topmetal1", px - 1000, cap_y + self.side - 1000, px + 1000, pin_y + 1500)
+            square("topvia1", px, pin_y + 800, 420)
+
+
 #------------------------------------------------------------------------------
 # Blocks of the netlist
 #------------------------------------------------------------------------------
@@ -262,12 +312,22 @@ def cmfb(name, outp, outn, vref, vcmfb, vbn):
     da, db, st, cm = (f"{name}.{node}" for node in ("da", "db", "st", "cm"))
     kpc, wnd = CMFB_KPC[name], CMFB_WND[name]
     segments = 2 * math.ceil(SENSE_L * 1000 / SEGMENT_MAX / 2)
-    return {"res": [Resistor(outp, cm, SENSE_W, SENSE_L, segments), Resistor(outn, cm, SENSE_W, SENSE_L, segments)],
+    return {"res": [Resistor(cm, outp, SENSE_W, SENSE_L, segments), Shunts(outp, cm, outn),
+                    Resistor(outn, cm, SENSE_W, SENSE_L, segments)],
             "pair": [Tie("vss"), nmos(AMP_W, AMP_L, cm, [da, st]), nmos(AMP_W, AMP_L, vref, [st, db]),
                      nmos(AMP_TAIL_W, AMP_L, vbn, [st, "vss"]), nmos(wnd, DIODE_L, vcmfb, [vcmfb, "vss"])],
             "load": [Tie("vdd"), pmos(AMP_LOAD_W, AMP_LOAD_L, da, [da, "vdd"]), pmos(AMP_LOAD_W, AMP_LOAD_L, db, ["vdd", db]),
-                     pmos(AMP_LOAD_W * kpc, AMP_LOAD_L, da, [vcmfb, "vdd"])],
-            "caps": [(outp, cm, SHUNT_SIDE), (outn, cm, SHUNT_SIDE)]}
+                     pmos(AMP_LOAD_W * kpc, AMP_LOAD_L, da, [vcmfb, "vdd"])]}
+
+
+def replica_cmfb(name, outp, outn, vref, vcmfb, vbn):
+    block = cmfb(name, outp, outn, vref, vcmfb, vbn)
+    da, db, na, slow = (f"{name}.{node}" for node in ("da", "db", "na", "y"))
+    block["pair"] += [nmos(SLOW_SINK_W, SLOW_SINK_L, na, [na, "vss"]), nmos(SLOW_SINK_W, SLOW_SINK_L, na, ["vss", slow])]
+    block["load"] += [pmos(SLOW_MIRROR_W, SLOW_MIRROR_L, da, [na, "vdd"]), pmos(SLOW_MIRROR_W, SLOW_MIRROR_L, db, ["vdd", slow]),
+                      pmos(SLOW_OUT_W, SLOW_OUT_L, slow, [vcmfb, "vdd"])]
+    block["plates"] = [(slow, SLOW_CAP_SIDE)]
+    return block
 
 
 def inverter(a, y, wn, wp, l=GATE_L):
@@ -295,15 +355,19 @@ def merge(*blocks):
 def replica():
     cells = [gm_cell("grA", "ra_p", "ra_n", "cell_p", "cell_n", "vbn_rep", "vcmfb_rep"),
              gm_cell("grB", "rb_p", "rb_n", "cell_p", "cell_n", "vbn_rep", "vcmfb_rep")]
-    switches = merge(exchange("cell_p", "rep_p", "straight", "straight_b"), exchange("cell_n", "rep_n", "straight", "straight_b"),
-                     exchange("cell_p", "rep_n", "crossed", "crossed_b"), exchange("cell_n", "rep_p", "crossed", "crossed_b"))
+    # switches in mirror order about the short, so each side's nets span alike
+    switches = merge(exchange("cell_p", "rep_p", "straight", "straight_b"), exchange("rep_p", "cell_n", "crossed", "crossed_b"),
+                     exchange("cell_n", "cell_p", "short", "short_b"),
+                     exchange("cell_p", "rep_n", "crossed", "crossed_b"), exchange("rep_n", "cell_n", "straight", "straight_b"))
     logic = merge(inverter("rep_link", "link_b", INV_NW, INV_PW), inverter("rep_swap", "swap_b", INV_NW, INV_PW),
                   inverter("swap_b", "swap_late", SLOW_NW, SLOW_PW, SLOW_L),
                   inverter("swap_late", "swap_late_b", SLOW_NW, SLOW_PW, SLOW_L),
                   nor3("link_b", "rep_swap", "swap_late", "straight_set", "ns"),
                   inverter("straight_set", "straight_b", DRV_NW, DRV_PW), inverter("straight_b", "straight", DRV_NW, DRV_PW),
                   nor3("link_b", "swap_b", "swap_late_b", "crossed_set", "nx"),
-                  inverter("crossed_set", "crossed_b", DRV_NW, DRV_PW), inverter("crossed_b", "crossed", DRV_NW, DRV_PW))
+                  inverter("crossed_set", "crossed_b", DRV_NW, DRV_PW), inverter("crossed_b", "crossed", DRV_NW, DRV_PW),
+                  nor3("straight", "swap_b", "swap_late", "short_set", "nh"),
+                  inverter("short_set", "short_b", DRV_NW, DRV_PW), inverter("short_b", "short", DRV_NW, DRV_PW))
     enable = merge(inverter("rep_en", "en_b", INV_NW, INV_PW), inverter("en_b", "en", INV_NW, INV_PW),
                    {"sink": [nmos(PASS_W, PASS_L, "en", ["vbn_rep", "itune"]),
                              nmos(PULL_W, GATE_L, "en_b", ["vbn_rep", "vss"]), nmos(PULL_W, GATE_L, "en_b", ["vss", "vcmfb_rep"])],
@@ -335,12 +399,16 @@ BLOCKS = {
     "g3b": gm_cell("g3b", "sense3p", "sense3n", "outn", "outp", "itune", "vcmfb3"),
     "bias": bias(),
     "cm3": cmfb("cm3", "sense3p", "sense3n", "vcm", "vcmfb3", "itune"),
-    "cmr": cmfb("cmr", "sense_rp", "sense_rn", "mid", "vcmfb_rep", "vbn_rep"),
+    "cmr": replica_cmfb("cmr", "sense_rp", "sense_rn", "mid", "vcmfb_rep", "vbn_rep"),
 }
-SENSE_HOSTS = {"cm1": ("g1a", "g1b"), "cm2": ("g1c", "g1d"), "cmr": ("grA", "grB"), "cm3": ("g3a", "g3b")}
-for owner, hosts in SENSE_HOSTS.items():
-    for host, string in zip(hosts, BLOCKS[owner].pop("res")):
-        BLOCKS[host]["res"].append(string)
+
+# Each CMFB's sense strings lie under two gm columns with its shunt caps
+# between them, the p string turned so that both sense ends face the caps.
+SENSE_HOSTS = {"cm1": ("g1b", "g1c"), "cm2": ("g1d", "g2a"), "cmr": ("grA", "grB"), "cm3": ("g3a", "g3b")}
+for owner, (first, second) in SENSE_HOSTS.items():
+    string_p, shunts, string_n = BLOCKS[owner].pop("res")
+    BLOCKS[first]["res"] += [string_p, shunts]
+    BLOCKS[second]["res"].append(string_n)
 COLUMNS = list(BLOCKS.values())
 ROWS = ["res", "sink", "pair", "load"]
 
@@ -353,94 +421,164 @@ PORTS = ("vdd vss inp inn outp outn vcm mid itune rep_en rep_link rep_swap ra_p 
 # Device rows share column edges. A resistor string starts under its own
 # column where the strings to its left leave room.
 
-placed = {row: [] for row in ROWS}
+placed = {row: [] for row in ROWS}   # (x, item, column number)
 starts = []
 x = 0
-for column in COLUMNS:
+for number, column in enumerate(COLUMNS):
     starts.append(x)
     widest = 0
     for row in ROWS[1:]:
         cursor = x
         for item in column.get(row, []):
-            placed[row].append((cursor, item))
+            placed[row].append((cursor, item, number))
             cursor += item.width + DEVICE_GAP
         widest = max(widest, cursor - x)
     x += widest + GROUP_GAP
 device_right = x
 
 cursor = 0
-for start, column in zip(starts, COLUMNS):
+for number, (start, column) in enumerate(zip(starts, COLUMNS)):
     cursor = max(cursor, start)
     for item in column.get("res", []):
-        placed["res"].append((cursor, item))
+        placed["res"].append((cursor, item, number))
         cursor += item.width + GROUP_GAP
 core_right = max(device_right, cursor)
 
 #------------------------------------------------------------------------------
 # Capacitor array
 #------------------------------------------------------------------------------
-# Columns are filled centre-out, each node's units as one run alternating
-# between its p and n sides, so a column carries at most two node pairs.
+# Each side of a node fills whole columns, so no strap crosses a unit of
+# another net, and the two sides of a node stand side by side. Node 2 is
+# split either side of Crep with its p columns outermost, so both its sides
+# are centred on the array. Spare slots and the Crep trim take the top of a
+# side's outer columns. Each side leaves the array from the column that adds
+# least to its bus, as estimated from its risers.
 
 NODES = {"n1": ("n1p", "n1n"), "n2": ("n2p", "n2n"), "out": ("outp", "outn"), "rep": ("rep_p", "rep_n")}
-FILL_ORDER = ["n2", "rep", "n1", "out"]
+SIDE = {net: side for pair in NODES.values() for side, net in enumerate(pair)}
+PARENT = {net: node for node, pair in NODES.items() for net in pair}
 
-order = sorted(range(ARRAY_COLUMNS), key=lambda column: (abs(2 * column - ARRAY_COLUMNS + 1), column))
-slots = []
-for n, column in enumerate(order):
-    rows = range(ARRAY_ROWS) if n % 2 == 0 else reversed(range(ARRAY_ROWS))
-    slots += [(column + 1, row + 1) for row in rows]
-units = {}
-sequence = [net for node in FILL_ORDER for k in range(2 * UNITS[node]) for net in [NODES[node][k % 2]]]
-assert len(sequence) <= len(slots), "the inner array is too small"
-for slot, net in zip(slots, sequence + ["vss"] * (len(slots) - len(sequence))):
-    units[slot] = net
+ARRAY_COLUMNS = sum(block[1] for block in ARRAY_BLOCKS)
 
-array_width = (ARRAY_COLUMNS + 2) * UNIT_PITCH
-array_x = 0
-straps = []   # (x, net, column)
-for column in range(1, ARRAY_COLUMNS + 1):
-    nets = sorted({units[column, row] for row in range(1, ARRAY_ROWS + 1)}, key=PORTS.index)
-    assert len(nets) <= len(STRAP_SLOTS), f"column {column} needs {len(nets)} straps"
-    for slot, net in zip(STRAP_SLOTS, nets):
-        straps.append((array_x + column * UNIT_PITCH + slot, net, column))
-# Caps beside the array (CMFB shunts and the Crep trim), each on its own
-# bottom plate, as (top plate, bottom plate, side, left edge)
-beside = [cap for column in COLUMNS for cap in column.get("caps", [])]
-beside += [("rep_p", "vss", TRIM_SIDE), ("rep_n", "vss", TRIM_SIDE)]
-x = array_x + array_width + 8000
-for k, (plate, bottom, edge) in enumerate(beside):
-    beside[k] = (plate, bottom, edge, x)
-    x += nm(edge) + 3000
+pin_x, riser_x = {}, {}
+for row in ROWS:
+    for x, item, owner in placed[row]:
+        for px, _, net, _ in item.pins(x):
+            pin_x.setdefault(net, []).append(px)
+            riser_x.setdefault(net, {}).setdefault(owner, []).append(px)
+riser_x = {net: [statistics.median(where) for where in columns.values()] for net, columns in riser_x.items()}
 
-# M4 drops from the array and the shunt caps, as (x, net)
-drops = [(x, net) for x, net, _ in straps]
-plane_drops = [array_x + column * UNIT_PITCH + 17000 for column in range(ARRAY_COLUMNS + 1)]
+# Crep's block is centred over the replica's switches
+offset = 1
+for node, width, _, _ in ARRAY_BLOCKS:
+    if node == "rep":
+        rep_middle = (offset + width / 2) * UNIT_PITCH - 600
+    offset += width
+array_x = int(statistics.mean(pin_x["rep_p"] + pin_x["rep_n"]) - rep_middle) // 100 * 100
+array_x = max(PLANE_MARGIN + 600, min(array_x, core_right - (ARRAY_COLUMNS + 2) * UNIT_PITCH - PLANE_MARGIN))
+
+units, trims = {}, {}
+exits = []   # (column, net)
+column = 1
+for node, width, count, order in ARRAY_BLOCKS:
+    half = width // 2
+    nets = NODES[node] if order == "pn" else NODES[node][::-1]
+    special = [0, half - 1][:half * ARRAY_ROWS - count]
+    for local in range(width):
+        net = nets[local >= half]
+        edge = local if local < half else width - 1 - local
+        for row in range(1, ARRAY_ROWS + 1):
+            slot = (column + local, row)
+            if row < ARRAY_ROWS or edge not in special:
+                units[slot] = net
+            elif node == "rep" and edge == special[0]:
+                trims[slot] = net
+            else:
+                units[slot] = "vss"
+    for first, net in ((column, nets[0]), (column + half, nets[1])):
+        low, high = min(riser_x[net]), max(riser_x[net])
+
+        def cost(place):
+            x = array_x + place * UNIT_PITCH + STRAP_SLOT
+            return max(low - x, x - high, 0), abs(2 * x - low - high)
+
+        exits.append((min(range(first, first + half), key=cost), net))
+    column += width
+
+# port label straps, nearest to the first exit with a unit of the net on top
+label_columns = {}
+for column, net in exits:
+    if net not in label_columns:
+        tops = [place for place in range(1, ARRAY_COLUMNS + 1) if units.get((place, ARRAY_ROWS)) == net]
+        label_columns[net] = min(tops, key=lambda place: abs(place - column))
+for node, (p, n) in NODES.items():
+    assert sum(net == p for net in units.values()) == sum(net == n for net in units.values()) == UNITS[node]
+assert sorted(trims.values()) == ["rep_n", "rep_p"]
+
+# Caps on the plane right of the array, clear of the ring's tabs, as (top
+# plate, side, left edge)
+plates, x = [], array_x + (ARRAY_COLUMNS + 1) * UNIT_PITCH + nm(UNIT_SIDE) + 5000
+for column in COLUMNS:
+    for net, edge in column.get("plates", []):
+        plates.append((net, edge, x))
+        x += nm(edge) + 3000
+
+# M4 drops to pads under the plane, as (x, net): node exits land on the
+# bus, the rest and the plane's ties in the top channel
+pads = [(array_x + column * UNIT_PITCH + STRAP_SLOT, net) for column, net in exits]
+pads += [(x0 + 4500, net) for net, _, x0 in plates]
+drops = list(pads)
+plane_drops = [array_x + column * UNIT_PITCH + 17000 for column in range(0, ARRAY_COLUMNS + 1, 2)]
 drops += [(x, "vss") for x in plane_drops]
-for plate, bottom, _, left in beside:
-    drops += [(left + 3000, bottom), (left + 8500, plate)]
 
 #------------------------------------------------------------------------------
 # Pins, spines and tracks
 #------------------------------------------------------------------------------
+# A node net is wired as a local track in each device column that it
+# touches, a riser from there to the bus under the array, and the bus.
+
+def local(net, number):
+    return f"{net}:{number}" if net in SIDE else net
+
+
+CELL_SIDES = {"cell_p": "cell_n", "cell_n": "cell_p"}
+
+
+def partner(net):
+    base, colon, number = net.partition(":")
+    if not colon:
+        return CELL_SIDES.get(net)
+    node = NODES[PARENT[base]]
+    return f"{node[1 - SIDE[base]]}:{number}"
+
+
 channels = [[] for _ in ROWS]   # per channel: (x, y in row, net, layer)
 for number, row in enumerate(ROWS):
-    for x, item in placed[row]:
-        channels[number] += item.pins(x)
-TOP = len(ROWS) - 1
+    for x, item, owner in placed[row]:
+        channels[number] += [(px, py, local(net, owner), layer) for px, py, net, layer in item.pins(x)]
+TOP, BUS = len(ROWS) - 1, len(ROWS)
 channel_nets = [{pin[2] for pin in pins} for pins in channels]
-channel_nets[TOP] |= {net for _, net in drops}
+channel_nets[TOP] |= {net for _, net in drops if net not in SIDE}
 
 spans = {}
 for number, nets in enumerate(channel_nets):
     for net in nets:
         low, high = spans.get(net, (number, number))
         spans[net] = (min(low, number), max(high, number))
+for net in spans:
+    if net.partition(":")[0] in SIDE:
+        spans[net] = (spans[net][0], BUS)
 for net in PORTS:
+    if net in SIDE:
+        assert any(other.startswith(net + ":") for other in spans), f"port {net} reaches no device"
+        continue
     assert net in spans, f"port {net} reaches no device"
     spans[net] = (-1, spans[net][1])
 
-taken = [(x, len(ROWS) - 1, len(ROWS)) for x, _ in drops]   # (x, low, high) of every M4 line
+# (x, low, high, clearance) of every M4 line
+taken = [(x, BUS if net in SIDE else TOP, BUS + 1, SPINE_PITCH) for x, net in drops]
+taken += [(px, -1, -1, SPINE_PITCH) for x, item, _ in placed["res"] if isinstance(item, Shunts)
+          for px, _, _, _ in item.pins(x)]
 spines = {}
 for net in sorted(spans, key=lambda net: (net not in POWER_NETS, net)):
     low, high = spans[net]
@@ -449,12 +587,14 @@ for net in sorted(spans, key=lambda net: (net not in POWER_NETS, net)):
     where = [pin[0] for number in range(len(ROWS)) for pin in channels[number] if pin[2] == net]
     where += [x for x, other in drops if other == net]
     start = int(statistics.median(where)) // 100 * 100
+    clear = RISER_CLEAR if ":" in net else SPINE_PITCH
     for step in range(4000):
         x = start + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
-        if x > 0 and all(abs(x - other) >= SPINE_PITCH or high < olow or low > ohigh for other, olow, ohigh in taken):
+        if x > 0 and all(abs(x - other) >= max(clear, oclear) or high < olow or low > ohigh
+                         for other, olow, ohigh, oclear in taken):
             break
     spines[net] = x
-    taken.append((x, low, high))
+    taken.append((x, low, high, clear))
 
 tracks = []   # per channel: {net: (track y offset, x1, x2)}
 heights = []
@@ -464,7 +604,8 @@ for number, nets in enumerate(channel_nets):
         reach.setdefault(net, []).append(x)
     if number == TOP:
         for x, net in drops:
-            reach.setdefault(net, []).append(x)
+            if net not in SIDE:
+                reach.setdefault(net, []).append(x)
     for net in nets:
         if net in spines:
             reach[net].append(spines[net])
@@ -473,18 +614,47 @@ for number, nets in enumerate(channel_nets):
         if net in reach:
             found[net] = (offset + POWER_SLOT // 2 - TRACK_PITCH // 2, 0, core_right)
             offset += POWER_SLOT
-    lanes = []
-    for net in sorted((net for net in reach if net not in POWER_NETS), key=lambda net: min(reach[net])):
+    # Node tracks and the replica cells' outputs take the lowest lanes, for
+    # short stubs, and never the lane beside their other side.
+    lanes = []   # per lane: (x1, x2, net)
+    for net in sorted((net for net in reach if net not in POWER_NETS),
+                      key=lambda net: (partner(net) is None, min(reach[net]))):
         x1, x2 = min(reach[net]) - 300, max(reach[net]) + 300
         x2 = max(x2, x1 + 900)
-        lane = next((k for k, end in enumerate(lanes) if end + 400 < x1), None)
+        other = partner(net)
+
+        def fits(lane):
+            if any(x1 < b + 400 and a < x2 + 400 for a, b, _ in lanes[lane]):
+                return False
+            return not any(x1 < b and a < x2 for near in (lane - 1, lane + 1) if 0 <= near < len(lanes)
+                           for a, b, held in lanes[near] if held == other)
+
+        lane = next((k for k in range(len(lanes)) if fits(k)), None)
         if lane is None:
-            lanes.append(x2)
+            lanes.append([])
             lane = len(lanes) - 1
-        lanes[lane] = x2
+        lanes[lane].append((x1, x2, net))
         found[net] = (offset + lane * TRACK_PITCH, x1, x2)
     tracks.append(found)
     heights.append(offset + len(lanes) * TRACK_PITCH + CHANNEL_EDGE)
+
+# Bus lanes at a wide pitch, each side of a node two lanes from the other
+reach = {}
+for net, x in spines.items():
+    if ":" in net:
+        reach.setdefault(net.partition(":")[0], []).append(x)
+for x, net in drops:
+    if net in SIDE:
+        reach[net].append(x)
+bus = {}
+for lane, nets in enumerate(BUS_LANES):
+    ends = sorted((min(reach[net]) - 300, max(reach[net]) + 300, net) for net in nets)
+    for (_, end, _), (start, _, _) in zip(ends, ends[1:]):
+        assert end + 2000 < start, f"bus lane {lane} is shared by overlapping nets"
+    for x1, x2, net in ends:
+        bus[net] = (BUS_EDGE + lane * BUS_PITCH, x1, x2)
+tracks.append(bus)
+heights.append(2 * BUS_EDGE + (len(BUS_LANES) - 1) * BUS_PITCH)
 
 #------------------------------------------------------------------------------
 # Placement in y
@@ -500,6 +670,8 @@ for number, row in enumerate(ROWS):
     y += ROW_BODY[row]
     channel_y.append(y)
     y += heights[number]
+channel_y.append(y)
+y += heights[BUS]
 core_bottom = -3000
 array_y = y + 12000
 
@@ -507,7 +679,7 @@ array_y = y + 12000
 # Drawing: rows, taps and wells
 #------------------------------------------------------------------------------
 for row in ROWS:
-    for x, item in placed[row]:
+    for x, item, _ in placed[row]:
         item.draw(x, row_y[row])
 
 for row in ROWS[1:]:
@@ -520,7 +692,7 @@ for row in ROWS[1:]:
         place(pcell("ptap1", w=(device_right + 1000) / 1000, l=1.0), -500, base)
 
 #------------------------------------------------------------------------------
-# Drawing: stubs, tracks and spines
+# Drawing: stubs, tracks, spines and the bus
 #------------------------------------------------------------------------------
 def via_up(layer_below, x, y):
     """A via from layer_below to the metal above it, centred on (x, y)."""
@@ -539,7 +711,8 @@ for number, row in enumerate(ROWS):
             via_up("metal1", x, track)
             rect("metal2", x - 100, track - 605, x + 100, track + 145)
         via_up("metal2", x, track)
-    for net, (offset, x1, x2) in tracks[number].items():
+for number, found in enumerate(tracks):
+    for net, (offset, x1, x2) in found.items():
         width = 600 if net in POWER_NETS else 200
         track = channel_y[number] + offset
         rect("metal3", x1, track - width // 2, x2, track + width // 2)
@@ -547,13 +720,15 @@ for number, row in enumerate(ROWS):
 for net, x in spines.items():
     low, high = spans[net]
     ys = [channel_y[number] + tracks[number][net][0] for number in range(max(low, 0), high + 1) if net in tracks[number]]
+    if ":" in net:
+        ys.append(channel_y[BUS] + bus[net.partition(":")[0]][0])
     bottom = core_bottom if low < 0 else min(ys) - 145
     rect("metal4", x - 100, bottom, x + 100, max(ys) + 145)
     for y in ys:
         via_up("metal3", x, y)
 
 for x, net in drops:
-    y = channel_y[TOP] + tracks[TOP][net][0]
+    y = channel_y[BUS] + bus[net][0] if net in SIDE else channel_y[TOP] + tracks[TOP][net][0]
     via_up("metal3", x, y)
     rect("metal4", x - 100, y - 145, x + 100, array_y - 9000)
 
@@ -561,10 +736,14 @@ for x, net in drops:
 # Drawing: capacitor array
 #------------------------------------------------------------------------------
 side, columns, rows = nm(UNIT_SIDE), ARRAY_COLUMNS + 2, ARRAY_ROWS + 2
-unit = pcell("cmim", w=UNIT_SIDE, l=UNIT_SIDE)
+unit, trim = pcell("cmim", w=UNIT_SIDE, l=UNIT_SIDE), pcell("cmim", w=TRIM_SIDE, l=TRIM_SIDE)
+inset = (side - nm(TRIM_SIDE)) // 2
 for column in range(columns):
     for row in range(rows):
-        place(unit, array_x + column * UNIT_PITCH, array_y + row * UNIT_PITCH)
+        if (column, row) in trims:
+            place(trim, array_x + column * UNIT_PITCH + inset, array_y + row * UNIT_PITCH + inset)
+        else:
+            place(unit, array_x + column * UNIT_PITCH, array_y + row * UNIT_PITCH)
 plane = (array_x - 600 - PLANE_MARGIN, array_y - 600 - PLANE_MARGIN,
          array_x + columns * UNIT_PITCH - 600 + PLANE_MARGIN, array_y + rows * UNIT_PITCH - 600 + PLANE_MARGIN)
 rect("metal5", *plane)
@@ -586,15 +765,41 @@ for column in range(columns):
             rect("topmetal1", edge - out * 1000, y0 + 6000, edge + out * 3000, y0 + 12000)
             square("topvia1", edge + out * 2200, y0 + 9000, 420)
 
-# node straps on TopMetal2, each with a via onto every unit of its node
+# spare units: a TopMetal2 bridge to the ring dummy above them
+for (column, row), net in units.items():
+    if net == "vss":
+        x = array_x + column * UNIT_PITCH + STRAP_SLOT
+        for end in (row, rows - 1):
+            square("topvia2", x, array_y + end * UNIT_PITCH + side // 2, 900)
+        rect("topmetal2", x - 1000, array_y + row * UNIT_PITCH + side // 2 - 1000,
+             x + 1000, array_y + (rows - 1) * UNIT_PITCH + side // 2 + 1000)
+
+# Node straps on TopMetal2, one down each column with a via onto every unit
+# and joined over the bottom row. A side's exit runs on through the ring to
+# a pad below the array, and one strap a net runs up to the top edge.
 pad_top = plane[1] - 1200
-for x, net, column in straps:
-    rows_of_net = [row for row in range(1, rows - 1) if units[column, row] == net]
-    for row in rows_of_net:
+labels = {}
+for column in range(1, ARRAY_COLUMNS + 1):
+    x = array_x + column * UNIT_PITCH + STRAP_SLOT
+    held = [row for row in range(1, rows - 1) if units.get((column, row)) not in ("vss", None) or (column, row) in trims]
+    net = units.get((column, 1))
+    for row in held:
         square("topvia2", x, array_y + row * UNIT_PITCH + side // 2, 900)
-    rect("topmetal2", x - 1000, pad_top - 1900, x + 1000, array_y + max(rows_of_net) * UNIT_PITCH + side // 2 + 1000)
-    rect("topmetal1", x - 1000, pad_top - 3000, x + 1000, pad_top)
-    square("topvia2", x, pad_top - 950, 900)
+    low, high = array_y + UNIT_PITCH + side // 2 - 1000, array_y + max(held) * UNIT_PITCH + side // 2 + 1000
+    if (column, net) in exits:
+        low = pad_top - 1900
+    if label_columns[net] == column:
+        high = plane[3]
+        labels[net] = (x, high - 1000)
+    rect("topmetal2", x - 1000, low, x + 1000, high)
+    if units.get((column + 1, 1)) == net:
+        bottom = array_y + UNIT_PITCH + side // 2
+        rect("topmetal2", x, bottom - 1000, x + UNIT_PITCH, bottom + 1000)
+
+for x, net in pads:
+    if net in SIDE:
+        rect("topmetal1", x - 1000, pad_top - 3000, x + 1000, pad_top)
+        square("topvia2", x, pad_top - 950, 900)
     square("topvia1", x, pad_top - 2370, 420)
     rect("metal5", x - 400, pad_top - 4000, x + 400, pad_top - 2060)
     via_up("metal4", x, pad_top - 3700)
@@ -604,28 +809,27 @@ for x in plane_drops:
     via_up("metal4", x, plane[1] + 1000)
     rect("metal4", x - 100, pad_top - 3845, x + 100, plane[1] + 1145)
 
-# caps beside the array
-for plate, bottom, edge, x0 in beside:
-    place(pcell("cmim", w=edge, l=edge), x0, array_y)
-    rect("metal5", x0 - 600, array_y - 3600, x0 + nm(edge) + 600, array_y + nm(edge) + 600)
-    via_up("metal4", x0 + 3000, array_y - 2500)
-    rect("topmetal1", x0 + 7000, array_y - 5800, x0 + 10000, array_y + 1000)
-    square("topvia1", x0 + 8500, array_y - 4900, 420)
-    rect("metal5", x0 + 8000, array_y - 6600, x0 + 9000, array_y - 4400)
-    via_up("metal4", x0 + 8500, array_y - 6200)
-for _, _, _, x0 in beside:
-    rect("metal4", x0 + 2900, array_y - 9000, x0 + 3100, array_y - 2000)
-    rect("metal4", x0 + 8400, array_y - 9000, x0 + 8600, array_y - 6000)
-for x in [x for x, _, _ in straps]:
+for x, net in pads:
     rect("metal4", x - 100, array_y - 9000, x + 100, pad_top - 3555)
+
+# plate caps, each top plate down on TopMetal1 to its pad
+for net, edge, x0 in plates:
+    place(pcell("cmim", w=edge, l=edge), x0, array_y)
+    rect("metal5", plane[2] - PLANE_MARGIN, plane[1], x0 + nm(edge) + 600, array_y + nm(edge) + 600)
+    rect("topmetal1", x0 + 3500, pad_top - 3000, x0 + 5500, array_y + 2000)
 for x in plane_drops:
     rect("metal4", x - 100, array_y - 9000, x + 100, pad_top - 3555)
 
 #------------------------------------------------------------------------------
-# Port labels at the bottom edge
+# Port labels
 #------------------------------------------------------------------------------
+# Node ports are labelled where a strap meets the top edge, the rest at the
+# bottom edge.
 for net in PORTS:
-    top.shapes(index["label4"]).insert(pya.Text(net, pya.Trans(spines[net], core_bottom + 300)))
+    if net in labels:
+        top.shapes(index["label7"]).insert(pya.Text(net, pya.Trans(*labels[net])))
+    else:
+        top.shapes(index["label4"]).insert(pya.Text(net, pya.Trans(spines[net], core_bottom + 300)))
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

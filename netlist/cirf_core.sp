@@ -161,18 +161,4 @@ XCd2 vss vss cap_cmim w=18.2u l=18.2u
 XCd3 vss vss cap_cmim w=18.2u l=18.2u
 XCd4 vss vss cap_cmim w=18.2u l=18.2u
 
-*------------------------------------------------------------------------------
-* Estimated wire loads
-*------------------------------------------------------------------------------
-Xw_n1p  n1p   vss cparasitic c=25f
-Xw_n1n  n1n   vss cparasitic c=25f
-Xw_n2p  n2p   vss cparasitic c=20f
-Xw_n2n  n2n   vss cparasitic c=20f
-Xw_n3p  outp  vss cparasitic c=20f
-Xw_n3n  outn  vss cparasitic c=20f
-Xw_vbn  itune vss cparasitic c=60f
-Xw_fb1  vcmfb1 vss cparasitic c=20f
-Xw_fb2  vcmfb2 vss cparasitic c=10f
-Xw_fb3  vcmfb3 vss cparasitic c=10f
-
 .ends cirf_core

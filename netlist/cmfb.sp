@@ -47,9 +47,6 @@ XMlc vcmfb da   vdd  vdd  sg13_lv_pmos w={2u*kpc} l=2u as={0.68p*kpc} ad={0.68p*
 XMnd vcmfb vcmfb vss vss  sg13_lv_nmos w={wnd} l=4u as={wnd*0.34e-6} ad={wnd*0.34e-6}
 +    ps={2*wnd+0.68u} pd={2*wnd+0.68u}
 
-Xw_cm  cm    vss cparasitic c=5f
-Xw_fb  vcmfb vss cparasitic c=10f
-
 .ends cmfb
 
 *------------------------------------------------------------------------------

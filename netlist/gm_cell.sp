@@ -56,14 +56,4 @@ XMs2 cn  vbn  vss  vss  sg13_lv_nmos w=2.16u l=4u as=0.73p ad=0.73p ps=5.00u pd=
 XMf1 cp  vcmfb vss vss  sg13_lv_nmos w=3.12u l=4u as=1.06p ad=1.06p ps=6.92u pd=6.92u
 XMf2 cn  vcmfb vss vss  sg13_lv_nmos w=3.12u l=4u as=1.06p ad=1.06p ps=6.92u pd=6.92u
 
-*------------------------------------------------------------------------------
-* Estimated wire loads
-*------------------------------------------------------------------------------
-Xw_d1  d1  vss cparasitic c=4f
-Xw_d2  d2  vss cparasitic c=4f
-Xw_s1  s1  vss cparasitic c=3f
-Xw_s2  s2  vss cparasitic c=3f
-Xw_op  outp vss cparasitic c=6f
-Xw_on  outn vss cparasitic c=6f
-
 .ends gm_cell

@@ -73,6 +73,10 @@ xr2 tp   mid  vss rppd w=1u l=192u b=0
 xr3 mid  tn   vss rppd w=1u l=192u b=0
 xr4 tn   refn vss rppd w=1u l=192u b=0
 
+* The rest gates inject about 1 fC each into mid through the rest resistors,
+* which lifted mid by 18 mV for a few ns at each step edge. Cmid holds it.
+xcm mid vss cap_cmim w=25.7u l=25.7u
+
 *------------------------------------------------------------------------------
 * Control buffers
 *------------------------------------------------------------------------------

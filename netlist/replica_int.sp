@@ -47,6 +47,55 @@ xp2 p2  b p1  vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68
 xp3 out c p2  vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends replica_int_nor3
 
+*------------------------------------------------------------------------------
+* Replica common-mode feedback
+*------------------------------------------------------------------------------
+* The filter's CMFB has a gain near 1 to vcmfb and no integrator, which left
+* the replica common mode 23 mV below mid at fast and 7 mV below at typical.
+* This one keeps that amplifier as the fast path, so vcmfb still follows vbn
+* at each code step, and adds a slow integrator on Cy that removes the offset
+* through Mfy. A single high-gain loop needed over 6 pF of zero capacitor to
+* reach 45 degrees.
+.subckt replica_int_cmfb vdd vss outp outn vref vcmfb vbn
+
+* four 0.5 Mohm segments a side, 2 Mohm in total, as in the filter's CMFB
+Xrp1 outp rp1  vss rppd w=0.5u l=985u b=0
+Xrp2 rp1  rp2  vss rppd w=0.5u l=985u b=0
+Xrp3 rp2  rp3  vss rppd w=0.5u l=985u b=0
+Xrp4 rp3  cm   vss rppd w=0.5u l=985u b=0
+Xrn1 outn rn1  vss rppd w=0.5u l=985u b=0
+Xrn2 rn1  rn2  vss rppd w=0.5u l=985u b=0
+Xrn3 rn2  rn3  vss rppd w=0.5u l=985u b=0
+Xrn4 rn3  cm   vss rppd w=0.5u l=985u b=0
+Xcp  outp cm  cap_cmim w=12.85u l=12.85u
+Xcn  outn cm  cap_cmim w=12.85u l=12.85u
+
+* fast path, the filter's replica CMFB with kpc = 2
+XMa  da    cm    st   vss  sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMb  db    vref  st   vss  sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMt  st    vbn   vss  vss  sg13_lv_nmos w=2.4u l=4u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+XMla da    da    vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlb db    db    vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlc vcmfb da    vdd  vdd  sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Diode 40 % wider than the filter's, so the fast path alone sits low at
+* every corner and Mfy always has current to add.
+XMnd vcmfb vcmfb vss  vss  sg13_lv_nmos w=2.85u l=4u as=0.97p ad=0.97p ps=6.38u pd=6.38u
+
+* slow path, quarter-size mirrors of both pair branches into Cy, so y falls
+* while the common mode is high
+XMya na    da    vdd  vdd  sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMna na    na    vss  vss  sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMny y     na    vss  vss  sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMyb y     db    vdd  vdd  sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xcy  y     vss   cap_cmim w=36.4u l=36.4u
+
+* about 1.5 uA at slow with y near 0.1 V, which covers the corners and codes
+XMfy vcmfb y     vdd  vdd  sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+
+.ends replica_int_cmfb
+
 .subckt replica_int vdd vss ra_p ra_n rb_p rb_n rep_p rep_n sense_p sense_n
 + mid itune rep_en link swap
 
@@ -57,7 +106,7 @@ XgrA vdd vss ra_p ra_n cell_p cell_n vbn_rep vcmfb_rep gm_cell
 XgrB vdd vss rb_p rb_n cell_p cell_n vbn_rep vcmfb_rep gm_cell
 
 * The CMFB senses the Crep side, which is never exchanged.
-Xcmr vdd vss sense_p sense_n mid vcmfb_rep vbn_rep cmfb_replica
+Xcmr vdd vss sense_p sense_n mid vcmfb_rep vbn_rep replica_int_cmfb
 
 *------------------------------------------------------------------------------
 * Output exchange
@@ -88,6 +137,18 @@ Xds2 straight_b    straight    vdd vss replica_int_drv
 Xnx  link_b swap_b swap_late_b crossed_set  vdd vss replica_int_nor3
 Xdx1 crossed_set   crossed_b   vdd vss replica_int_drv
 Xdx2 crossed_b     crossed     vdd vss replica_int_drv
+
+*------------------------------------------------------------------------------
+* Cell-side short in the exchange gap
+*------------------------------------------------------------------------------
+* The cell outputs are shorted together from the moment straight has opened
+* until swap_late rises, one slow stage before crossed closes. The
+* differential charge on the cell-side capacitance is then dumped, not
+* carried across Crep, which halves the loss at the exchange.
+Xnh  straight swap_b swap_late short_set vdd vss replica_int_nor3
+Xdh1 short_set     short_b     vdd vss replica_int_drv
+Xdh2 short_b       short       vdd vss replica_int_drv
+Xsh  cell_p cell_n short short_b vdd vss replica_int_tgx
 
 *------------------------------------------------------------------------------
 * Replica enable
@@ -124,7 +185,7 @@ XCrp08 rep_p vss cap_cmim w=18.2u l=18.2u
 XCrp09 rep_p vss cap_cmim w=18.2u l=18.2u
 XCrp10 rep_p vss cap_cmim w=18.2u l=18.2u
 XCrp11 rep_p vss cap_cmim w=18.2u l=18.2u
-XCrpt  rep_p vss cap_cmim w=16.3u l=16.3u
+XCrpt  rep_p vss cap_cmim w=17.5u l=17.5u
 XCrn01 rep_n vss cap_cmim w=18.2u l=18.2u
 XCrn02 rep_n vss cap_cmim w=18.2u l=18.2u
 XCrn03 rep_n vss cap_cmim w=18.2u l=18.2u
@@ -136,20 +197,6 @@ XCrn08 rep_n vss cap_cmim w=18.2u l=18.2u
 XCrn09 rep_n vss cap_cmim w=18.2u l=18.2u
 XCrn10 rep_n vss cap_cmim w=18.2u l=18.2u
 XCrn11 rep_n vss cap_cmim w=18.2u l=18.2u
-XCrnt  rep_n vss cap_cmim w=16.3u l=16.3u
-
-*------------------------------------------------------------------------------
-* Estimated wire loads
-*------------------------------------------------------------------------------
-Xw_rp   rep_p     vss cparasitic c=15f
-Xw_rn   rep_n     vss cparasitic c=15f
-Xw_cp   cell_p    vss cparasitic c=6f
-Xw_cn   cell_n    vss cparasitic c=6f
-Xw_vbr  vbn_rep   vss cparasitic c=15f
-Xw_fbr  vcmfb_rep vss cparasitic c=10f
-Xw_st   straight   vss cparasitic c=5f
-Xw_stb  straight_b vss cparasitic c=5f
-Xw_cr   crossed    vss cparasitic c=5f
-Xw_crb  crossed_b  vss cparasitic c=5f
+XCrnt  rep_n vss cap_cmim w=17.5u l=17.5u
 
 .ends replica_int
