@@ -27,6 +27,8 @@ Cloadn outn 0  0.5p
 save v(outp) v(outn) v(tone) v(done) v(rst_n) i(vsup)
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 +    v(xdut.xanalog.rep_p) v(xdut.xanalog.rep_n) v(xdut.xanalog.mid) v(xdut.integ)
+* KLU runs the extracted core about five times faster than the default solver.
+option klu
 tran 2n 40u 0 5n
 
 * calibration time in clock cycles

@@ -73,6 +73,8 @@ Cloadn outn 0  0.5p
 .nodeset v(xanalog.xcore.xrep.cell_p)=vstart v(xanalog.xcore.xrep.cell_n)=vstart
 
 .save v(xanalog.rep_p) v(xanalog.rep_n)
+* KLU runs the extracted core about five times faster than the default solver.
+.options klu
 .tran 1n 2.05u 0 5n
 
 * readings at the strobe, half a period after each window

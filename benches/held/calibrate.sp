@@ -20,6 +20,8 @@ Cloadp outp 0  0.5p
 Cloadn outn 0  0.5p
 
 .save v(done) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+* KLU runs the extracted core about five times faster than the default solver.
+.options klu
 .tran 2n 13.5u 0 5n
 
 .meas tran t_release WHEN v(rst_n)='0.5*vdd' RISE=1

@@ -20,6 +20,8 @@ Cloadp outp 0  0.5p
 Cloadn outn 0  0.5p
 
 .save v(outp) v(outn) v(tone)
+* KLU runs the extracted core about five times faster than the default solver.
+.options klu
 .tran 2n 25u 0 5n
 
 .control

@@ -35,6 +35,11 @@ Xdut vdd 0 inp inn outp outn vcm mid itune rep_en vdd 0 ra_p ra_n rb_p rb_n
 * every filter node starts at 0 V, as at power-up
 .ic v(n1p)=0 v(n1n)=0 v(n2p)=0 v(n2n)=0 v(outp)=0 v(outn)=0
 
+* The operating point must converge with these nodes held at 0 V, because its
+* last fallback, a transient from the supply, drops the .ic and starts them at
+* vcm. The raised iteration limit lets it converge at slow.
+.option itl1=1000
+
 .save v(n1p) v(n1n) v(n2p) v(n2n) v(outp) v(outn) v(vcm)
 +     v(rep_p) v(rep_n)
 .tran 5n 10u

@@ -14,7 +14,8 @@ Rcm  vcm_s vcm 1k
 *------------------------------------------------------------------------------
 * Core, replica control and comparator load
 *------------------------------------------------------------------------------
-Itune vdd itune 7.2u
+.param itune_set = 7.2u
+Itune vdd itune {itune_set}
 Vip  ip vcm_s DC 0 AC 0.5
 Vin  in vcm_s DC 0 AC -0.5
 Rip  ip inp 1k
@@ -71,13 +72,16 @@ let gdb = db(v(outp) - v(outn))
 meas ac g10k find gdb at=10k
 let thr = g10k - 3
 meas ac f3 when gdb=thr fall=1
+* Every step restarts from the node sets. An operating point taken from the
+* previous step's solution once left the filter 31 dB down.
 set ia = 7.2e-6
 set fa = "$&f3"
 let inext = 7.2e-6 * exp(ln(1e6 / f3) / 0.27)
 set ib = "$&inext"
 set count = 0
 while $count < 8
-  alter Itune dc = $ib
+  alterparam itune_set = $ib
+  reset
   ac dec 40 10k 10meg
   let gdb = db(v(outp) - v(outn))
   meas ac g10k find gdb at=10k
@@ -103,7 +107,8 @@ echo "itune_ua_for_1mhz = $&itune_ua"
 *------------------------------------------------------------------------------
 * The calibrated cutoff moves in proportion to the whole capacitance on each
 * replica side, so Crep and its fixed load are scaled by crep_scale.
-alter Itune dc = $ia
+alterparam itune_set = $ia
+reset
 tran 1n 0.9u 0 5n
 let vr = v(rep_p) - v(rep_n)
 meas tran reading find vr at=0.8512u

@@ -96,10 +96,9 @@ echo "itune_ua_for_1mhz = $&itune_ua"
 *------------------------------------------------------------------------------
 * DC transfer at that itune
 *------------------------------------------------------------------------------
-* the core is switched off here, because its operating point only slows the
-* sweep down
+* The core stays biased through the sweep. With itune at zero its nodes float
+* and the sweep loses its operating point at slow.
 alter Icell dc = $ia
-alter Itune dc = 0
 dc Vd -0.2 0.2 0.002
 let idiff = (i(Vop) - i(Von)) / 2
 meas dc im2 find idiff at=-0.002

@@ -10,7 +10,8 @@ Vcm  vcm_s 0 {vcm_dc}
 Rcm  vcm_s vcm 1k
 Rmid vcm_s mid 1k
 
-Itune vdd itune 7.2u
+.param itune_set = 7.2u
+Itune vdd itune {itune_set}
 
 * filter input at vcm through the driver's 1 kohm, output loaded
 Vip  ip vcm_s DC 0 AC 0.5
@@ -43,6 +44,10 @@ Xdut vdd 0 inp inn outp outn vcm mid itune rep_en vdd 0 ra_p ra_n rb_p rb_n
 +    rep_p rep_n n1p n1n n2p n2n n1p n1n n2p n2n outp outn rep_p rep_n
 +     cirf_core
 
+.nodeset v(n1p)={vcm_dc} v(n1n)={vcm_dc} v(n2p)={vcm_dc} v(n2n)={vcm_dc}
+.nodeset v(outp)={vcm_dc} v(outn)={vcm_dc} v(rep_p)={vcm_dc} v(rep_n)={vcm_dc}
+.nodeset v(xdut.xrep.cell_p)={vcm_dc} v(xdut.xrep.cell_n)={vcm_dc}
+
 .control
 set noaskquit
 
@@ -54,13 +59,16 @@ let gdb = db(v(outp) - v(outn))
 meas ac g10k find gdb at=10k
 let thr = g10k - 3
 meas ac f3 when gdb=thr fall=1
+* Every step restarts from the node sets, because an operating point taken
+* from the previous step's solution can land the filter in a wrong state.
 set ia = 7.2e-6
 set fa = "$&f3"
 let inext = 7.2e-6 * exp(ln(1e6 / f3) / 0.27)
 set ib = "$&inext"
 set count = 0
 while $count < 6
-  alter Itune dc = $ib
+  alterparam itune_set = $ib
+  reset
   ac dec 40 10k 10meg
   let gdb = db(v(outp) - v(outn))
   meas ac g10k find gdb at=10k
@@ -84,6 +92,8 @@ echo "itune_ua_for_1mhz = $&itune_ua"
 *------------------------------------------------------------------------------
 * Replica transfer
 *------------------------------------------------------------------------------
+alterparam itune_set = $ia
+reset
 alter Vip ac = 0
 alter Vin ac = 0
 alter Vrap ac = 0.5

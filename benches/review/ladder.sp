@@ -14,10 +14,10 @@ rrp refps refp 1k
 rrn refns refn 1k
 
 *------------------------------------------------------------------------------
-* Ladder with the replica inputs in the integrate state
+* Ladder with the replica inputs in the integrate state, forward step
 *------------------------------------------------------------------------------
 vhi hi 0 {vdd}
-xdut vdd 0 refp refn mid hi 0 hi rap ran rbp rbn repp repn replica_ctl
+xdut vdd 0 refp refn mid hi 0 hi 0 0 rap ran rbp rbn repp repn link swp replica_ctl
 xl1 rap 0 cap_cmim w=5.77u l=5.77u
 xl2 ran 0 cap_cmim w=5.77u l=5.77u
 xl3 rbp 0 cap_cmim w=5.77u l=5.77u

@@ -65,6 +65,10 @@ Cloadn outn 0  0.5p
 .nodeset v(xanalog.rep_p)=vstart v(xanalog.rep_n)=vstart
 .nodeset v(xanalog.xcore.xrep.cell_p)=vstart v(xanalog.xcore.xrep.cell_n)=vstart
 
+* The constant-gm reference also has a state without current, and at slow the
+* operating point failed on vbp without a start near the conducting one.
+.nodeset v(xanalog.vbp)={vdd-0.6} v(xanalog.xbias.nb)=0.35
+
 .control
 set noaskquit
 save v(xanalog.rep_p) v(xanalog.rep_n)
