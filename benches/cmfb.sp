@@ -80,6 +80,9 @@ XMd2  dac_diode dac_diode 0 0 sg13_lv_nmos w=3.84u l=4u as=1.31p ad=1.31p ps=8.3
 .nodeset v(n1p)={vcm_dc} v(n1n)={vcm_dc} v(n2p)={vcm_dc} v(n2n)={vcm_dc}
 .nodeset v(outp)={vcm_dc} v(outn)={vcm_dc} v(rep_p)={vcm_dc} v(rep_n)={vcm_dc}
 
+* KLU runs the extracted core several times faster than the default solver.
+.options klu
+
 .control
 set noaskquit
 

@@ -5,10 +5,11 @@
 *------------------------------------------------------------------------------
 * Unit sources
 *------------------------------------------------------------------------------
-* The unit is 0.25 uA from vbp. Weighted sources are trees of repeated units,
-* so every unit takes its own mismatch draw.
+* The unit is 0.34 uA from vbp, 1.35 times the bias_gen unit. Weighted
+* sources are trees of repeated units, so every unit takes its own mismatch
+* draw.
 .subckt tune_dac_unit vdd vbp d
-xm1 d vbp vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches the bias_gen unit, long for output resistance
+xm1 d vbp vdd vdd sg13_lv_pmos w=1.35u l=10u as=0.459p ad=0.459p ps=3.38u pd=3.38u  $ 1.35 bias_gen units, long for output resistance
 .ends tune_dac_unit
 
 .subckt tune_dac_x2 vdd vbp d
@@ -38,8 +39,8 @@ x2 vdd vbp d tune_dac_x16
 
 * Two units in series give half the unit current with the same device.
 .subckt tune_dac_half vdd vbp d
-xm1 nh vbp vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ upper unit of the stack
-xm2 d  vbp nh  vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ lower unit of the stack
+xm1 nh vbp vdd vdd sg13_lv_pmos w=1.35u l=10u as=0.459p ad=0.459p ps=3.38u pd=3.38u  $ upper unit of the stack
+xm2 d  vbp nh  vdd sg13_lv_pmos w=1.35u l=10u as=0.459p ad=0.459p ps=3.38u pd=3.38u  $ lower unit of the stack
 .ends tune_dac_half
 
 *------------------------------------------------------------------------------
@@ -62,14 +63,13 @@ xw2 cd vss cparasitic c=2f
 .subckt tune_dac vdd vss vbp code0 code1 code2 code3 code4 code5 half itune
 
 *------------------------------------------------------------------------------
-* Base current, 11 units
+* Base current, 8 units
 *------------------------------------------------------------------------------
 * The base switch is held on, so the base units see the same drain voltage as
-* the steered ones. Eleven units put the fast and bcs corners above code 4
-* and the wcs corners below code 59.
+* the steered ones. Gm follows the tail current only to the power 0.33, so
+* the extracted core spans 4.7:1 in current from fast to slow. Eight units
+* put the fast corner near code 6 and the slow corner near code 57.
 xb8 vdd vbp sb tune_dac_x8
-xb2 vdd vbp sb tune_dac_x2
-xb1 vdd vbp sb tune_dac_unit
 xsb itune vss sb vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ always on, sized as the bit 4 switch
 
 *------------------------------------------------------------------------------

@@ -38,6 +38,9 @@ Xcore vdd 0 inp inn outp outn vcm mid itune rep_en rep_link rep_swap ra_p ra_n r
 .nodeset v(n1p)={vcm_dc} v(n1n)={vcm_dc} v(n2p)={vcm_dc} v(n2n)={vcm_dc}
 .nodeset v(outp)={vcm_dc} v(outn)={vcm_dc}
 
+* KLU runs the extracted core several times faster than the default solver.
+.options klu
+
 .control
 set num_threads=1
 ac dec 40 10k 10meg
