@@ -70,7 +70,6 @@ Cloadn outn 0  0.5p
 .nodeset v(xanalog.n2p)=vstart v(xanalog.n2n)=vstart
 .nodeset v(outp)=vstart v(outn)=vstart
 .nodeset v(xanalog.rep_p)=vstart v(xanalog.rep_n)=vstart
-.nodeset v(xanalog.xcore.xrep.cell_p)=vstart v(xanalog.xcore.xrep.cell_n)=vstart
 
 .save v(xanalog.rep_p) v(xanalog.rep_n)
 * KLU runs the extracted core about five times faster than the default solver.

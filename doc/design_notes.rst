@@ -83,47 +83,6 @@ it was fixed. Entries are grouped by block.
    operating point with vcmfb at -6 kV. The loops are broken by injection, and
    the bench law is a clamped tanh.
 
-3. Bias, DAC, replica control and comparator
---------------------------------------------
-
-3.1 Slow start-up with the DAC attached
-   I_ref reached only 67 % of its final value 2 us after the ramp at slow,
-   because the DAC hangs about 15 pF of gates on vbp and the start-up kick
-   stopped too early. The device that ends the kick was weakened to
-   0.3u/2u and the kick device enlarged to 2u/0.5u, which gives 94 %.
-
-3.2 Comparator decided the wrong way for small inputs
-   With 4 um input devices the channel charge pumped the integration nodes to
-   2.16 V at the strobe edge, and the result inverted below 9 mV. The inputs
-   were shortened and 150 fF integration capacitors added.
-
-3.3 Comparator hysteresis
-   The NAND latch loaded the regeneration nodes directly, so the load
-   depended on the held result. An inverter pair on each node removed it.
-
-3.4 Kickback through the resistive reference
-   refp dipped 0.34 V through the bench's 1 kohm at the strobe edge. 5 pF on
-   the reference inputs matches Crep on the replica inputs, so the kickback of
-   the two pairs cancels.
-
-3.5 Comparator offset of 4.3 mV
-   The latch NMOS threshold reached the input almost undivided, because pair 1
-   ran in strong inversion and left a gain of about 1 ahead of the latch. The
-   kit's fixed length and width mismatch also adds terms that area does not
-   reduce. Pair 1's tail is now copied from the pair 2 gates, the four input
-   devices are equal and long, and the latch and precharge devices are longer,
-   which gives 1.97 mV sigma at typical.
-
-3.6 Comparator trip shift with common mode
-   A copied tail with its switch at the bottom started pair 1 late and moved
-   the trip by 3 to 5 mV for 10 mV of common mode. A series switch with 96 fF on
-   the tail node and a 1 um long tail copy bring it under 0.5 mV.
-
-3.7 Slow comparator bench
-   The input ramp took 2.7 minutes a sample, four CPU-hours for the row. The
-   trip point is now found by a 13-step bisection from a defined latch state,
-   about 9 s a sample.
-
 2.8 Input noise above its limit at slow
    The calibrated bench reads 211 uVrms at slow against 200. The PMOS mirrors
    of every cell are the largest source, with a gm about five times the cell
@@ -207,6 +166,74 @@ it was fixed. Entries are grouped by block.
    The gap between the two sides of the exchange was 3.66 ns at slow,
    1.08 V, 0 C with 2 um slow inverters. At 1.5 um it is 2.3 ns.
 
+2.18 Replica common mode below mid at fast
+   The replica's CMFB copied the filter's, whose gain to vcmfb is near 1
+   with no integrator. It left the replica common mode 23 mV below mid at
+   fast and 7 mV below at typical. A single high-gain loop needed over 6 pF
+   of zero capacitor to reach 45 degrees. The replica CMFB now keeps that
+   amplifier as its fast path, so vcmfb still follows vbn at each code
+   step, and adds a slow integrator on a 2 pF capacitor that trims the
+   rest through one PMOS. The replica_cm review run at fast (commit
+   15d98d7) then read -5.2 mV at the first window and 10.7 mV at worst over
+   it, but 26.2 mV over the second window, so the window budget of 10 mV is
+   still missed.
+
+2.19 Mid lifted at each step edge
+   The rest gates inject about 1 fC each into mid through the 27 kohm rest
+   resistors, which lifted mid by 18 mV for a few ns at every step edge. A
+   1 pF MIM capacitor on mid holds it.
+
+2.20 Charge of the cell side carried across Crep
+   At the exchange the differential charge on the cell side (the cells'
+   output devices and the switches) was carried from one side of Crep to
+   the other. The cell outputs are now shorted together from the moment
+   straight opens until one slow stage before crossed closes, which dumps
+   that charge instead and halves the loss. The replica_codes runs of
+   ``make review`` still read the chopped replica 1.4 to 2.4 % below the
+   unchopped one, which the Crep trim absorbs at typical but which moves by
+   1 % over corners and codes.
+
+3. Bias, DAC, replica control and comparator
+--------------------------------------------
+
+3.1 Slow start-up with the DAC attached
+   I_ref reached only 67 % of its final value 2 us after the ramp at slow,
+   because the DAC hangs about 15 pF of gates on vbp and the start-up kick
+   stopped too early. The device that ends the kick was weakened to
+   0.3u/2u and the kick device enlarged to 2u/0.5u, which gives 94 %.
+
+3.2 Comparator decided the wrong way for small inputs
+   With 4 um input devices the channel charge pumped the integration nodes to
+   2.16 V at the strobe edge, and the result inverted below 9 mV. The inputs
+   were shortened and 150 fF integration capacitors added.
+
+3.3 Comparator hysteresis
+   The NAND latch loaded the regeneration nodes directly, so the load
+   depended on the held result. An inverter pair on each node removed it.
+
+3.4 Kickback through the resistive reference
+   refp dipped 0.34 V through the bench's 1 kohm at the strobe edge. 5 pF on
+   the reference inputs matches Crep on the replica inputs, so the kickback of
+   the two pairs cancels.
+
+3.5 Comparator offset of 4.3 mV
+   The latch NMOS threshold reached the input almost undivided, because pair 1
+   ran in strong inversion and left a gain of about 1 ahead of the latch. The
+   kit's fixed length and width mismatch also adds terms that area does not
+   reduce. Pair 1's tail is now copied from the pair 2 gates, the four input
+   devices are equal and long, and the latch and precharge devices are longer,
+   which gives 1.97 mV sigma at typical.
+
+3.6 Comparator trip shift with common mode
+   A copied tail with its switch at the bottom started pair 1 late and moved
+   the trip by 3 to 5 mV for 10 mV of common mode. A series switch with 96 fF on
+   the tail node and a 1 um long tail copy bring it under 0.5 mV.
+
+3.7 Slow comparator bench
+   The input ramp took 2.7 minutes a sample, four CPU-hours for the row. The
+   trip point is now found by a 13-step bisection from a defined latch state,
+   about 9 s a sample.
+
 4. Drawn core
 -------------
 
@@ -245,3 +272,21 @@ it was fixed. Entries are grouped by block.
    line, because the wide line's own edge shields it. The script runs the
    check unshielded, and a known-answer test holds two 0.5 um Metal2 lines
    0.2 um apart.
+
+4.7 Codes moved by the extracted wiring
+   The extracted core carries 0.3 to 0.45 pF of wiring on each integrating
+   node. Gm follows the tail current only to the power 0.33, so those few
+   percent of capacitance cost about 17 % of current. With the DAC of the
+   schematic the typical code rose from 19 to 24, and slow pinned at 63 (fc
+   0.981 MHz, in the ``signoff run`` of commit 963fb4b on the extracted
+   core). The DAC unit is now 1.35 bias_gen units and its base 8 units,
+   which puts the extracted core's fast corner near code 6 and its slow
+   corner near code 57.
+
+4.8 Extracted runs too slow for CI
+   With ngspice's default sparse solver the extracted core's calibrated run
+   took over 20 minutes and the cmfb bench over 25. Every transient and
+   loop bench now runs with KLU, which gave the same code, cutoff, HD3 and
+   noise at typical on the schematic and the same six margins on the cmfb
+   bench, and runs the extracted core about five times faster. The .noise
+   run stays on the default solver, because KLU breaks it.

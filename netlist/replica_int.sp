@@ -82,12 +82,14 @@ XMlc vcmfb da    vdd  vdd  sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=
 * every corner and Mfy always has current to add.
 XMnd vcmfb vcmfb vss  vss  sg13_lv_nmos w=2.85u l=4u as=0.97p ad=0.97p ps=6.38u pd=6.38u
 
-* slow path, quarter-size mirrors of both pair branches into Cy, so y falls
-* while the common mode is high
-XMya na    da    vdd  vdd  sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Slow path, mirrors of both pair branches into Cy, so y falls while the
+* common mode is high. At L = 2 um its zero left the loop 36 degrees at the
+* code 0 current on the extracted core, so the mirrors are 8 um long and
+* carry about 1/16 of the branch current.
+XMya na    da    vdd  vdd  sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMna na    na    vss  vss  sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMny y     na    vss  vss  sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMyb y     db    vdd  vdd  sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMyb y     db    vdd  vdd  sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xcy  y     vss   cap_cmim w=36.4u l=36.4u
 
 * about 1.5 uA at slow with y near 0.1 V, which covers the corners and codes
