@@ -48,13 +48,12 @@ code[5:0]      output     calibrated code
 3. Performance
 --------------
 
-The table below gives each row of the specification with its result. Every
-figure is simulated on the schematic (transistors, estimated wire loads and
-junction areas) with the calibration logic co-simulated where the row says
-so, and names its bench. The core is not drawn yet, so no figure is
-extracted, and the real-number model is not built yet.
-
-Figures are from the ``signoff run signoff/cirf.toml`` of commit 0fa410d, schematic. The calibrated codes were 17 at typical, 58 at slow and 4 at fast.
+The table below gives each row of the specification with its result, from
+the ``signoff run`` of commit bc637e9. The core (cells, capacitors, CMFB and
+replica) is simulated from its extracted layout, and the DAC, bias, replica
+control and comparator from their schematics. The calibration logic is
+co-simulated where the row says so. The calibrated codes were 19 at typical,
+57 at slow and 6 at fast.
 
 .. list-table::
    :header-rows: 1
@@ -67,69 +66,75 @@ Figures are from the ``signoff run signoff/cirf.toml`` of commit 0fa410d, schema
      - status
    * - cutoff after calibration (MHz)
      - 0.95 to 1.05
-     - 1.0086
-     - 1.0095
-     - 1.0176
+     - 1.0141
+     - 1.0130
+     - 1.0183
      - met (stretch 3 % met)
    * - whole circuit: gain at 1 MHz against 100 kHz (dB)
      - -3.73 to -2.42
-     - -2.93
-     - -2.90
-     - -2.83
+     - -2.862
+     - -2.877
+     - -2.819
      - met
    * - calibration time (cycles of 10 MHz)
      - at most 80
-     - 62.3
-     - 62.3
-     - 62.3
+     - 68.3
+     - 68.3
+     - 68.3
      - met
    * - third harmonic, 200 kHz, 200 mVpp (dBc)
      - at most -38
-     - -50.3
-     - -59.0
-     - -46.1
+     - -50.1
+     - -50.7
+     - -46.5
      - met (stretch -44 met)
    * - input noise, 10 kHz to 1 MHz (uVrms)
      - at most 200
-     - 188.3
-     - 210.0
-     - 194.1
-     - missed at slow, pending
+     - 147.9
+     - 161.5
+     - 154.2
+     - met
    * - supply current, replica off (uA)
      - at most 300
-     - 166.7
+     - 249.7
      - 
      - 
      - met
    * - common-mode loop phase margin, least of six (deg)
      - at least 45
-     - 69.6
-     - 70.6
-     - 66.6
+     - 58.7
+     - 60.1
+     - 57.5
      - met
    * - bias current 2 us after the supply ramp (uA)
      - at least 2
-     - 4.83
-     - 3.52
-     - 7.21
+     - 4.54
+     - 3.32
+     - 6.74
      - met
    * - replica input offset, sigma of 30 samples (mV)
      - at most 1.5
-     - 7.27
+     - 0.046
      - 
      - 
-     - missed, pending
+     - met
    * - comparator offset, sigma of 30 samples (mV)
      - at most 3
      - 1.97
      - 
      - 
      - met
-   * - integrator phase at 1 MHz (deg)
+   * - integrator phase at 1 MHz, node 2 (deg)
      - -93 to -87
-     - -90.42
-     - -88.92
      - -91.06
+     - -89.72
+     - -91.82
+     - met
+   * - core alone, extracted: node-2 integrator phase (deg)
+     - -93 to -87
+     - -91.15
+     - -89.85
+     - -91.92
      - met
    * - model agreement, yield, logic bench, reset test, flow
      - 
@@ -137,6 +142,13 @@ Figures are from the ``signoff run signoff/cirf.toml`` of commit 0fa410d, schema
      - 
      - 
      - not built, pending
+
+Beyond the three corners the calibration was run at the crossings of the
+ranges on the schematic (``make crossings`` of the same commit). It holds the
+cutoff within 2.4 % at fast transistors with 1.08 V and at both crossings of
+passives against transistors. At slow transistors, 1.08 V and 85 C the
+search pins at code 63 and the cutoff falls to 0.489 MHz, so the block does
+not yet work there.
 
 The calibrated response at the three corners is shown below.
 
@@ -171,6 +183,9 @@ source is switched on and the code is held until the next reset.
 5. Area
 -------
 
-The core is not drawn yet. Its capacitor array holds 76 MIM units of 0.5 pF
-(about 25,000 um^2 of MIM before spacing and dummies), which will dominate the
-area.
+The drawn core measures 737.8 x 335.1 um (247,000 um^2). Its capacitor array
+holds 110 MIM units of 0.5 pF, two trim units and a ring of dummies, and
+takes about half of the area. The core carries 7.3 pF of extracted wiring
+capacitance. Its layout is shown below.
+
+.. image:: layout.png

@@ -193,6 +193,23 @@ it was fixed. Entries are grouped by block.
    unchopped one, which the Crep trim absorbs at typical but which moves by
    1 % over corners and codes.
 
+2.21 Yield corner out of reach
+   At slow transistors and wcs passives, 1.08 V and 85 C the search still
+   pins at code 63. The cells need more current there than at any sign-off
+   corner, and at that current the tails leave saturation with the input
+   common mode at 0.6 VDD less the step (cell_swing at slow and code 59
+   current: tails 34.5 mV out, high side 13.3 mV in). Gm then falls as the
+   current rises, and the search runs away to the top code. Three changes
+   aimed at this corner have not reached it: the cell widened 1.2 times
+   with a lighter degeneration, the chopped replica with its own
+   integrating CMFB (fc 0.632 MHz, code 63, ``signoff sim`` of commit
+   15d98d7), and the DAC range widened for the extracted core (fc
+   0.489 MHz, code 63, ``make crossings`` of commit bc637e9, since the top
+   code now carries more current). The supply can hold the mirror, pair,
+   tail and sink only if each gives less of its headroom to current, which
+   needs a cascode bias of its own for the sinks and wider tails, or less
+   current per Gm with a lighter degeneration and the HD3 it costs.
+
 3. Bias, DAC, replica control and comparator
 --------------------------------------------
 

@@ -8,8 +8,11 @@ CIRF design review
 1. Method
 ---------
 
-Figures below are from the sign-off run of commit 0fa410d on the schematic
-unless a bench and corner are named.
+Figures in sections 2 and 3 are from the sign-off run of commit 0fa410d on
+the schematic unless a bench and corner are named. Section 4 gives its
+figures from the sign-off run of commit bc637e9 on the extracted core, and
+from ``make review`` and ``make crossings`` of the same commit on the
+schematic (doc/review_record.txt, doc/crossings_record.txt).
 
 The plan was read against the specification by reviewers who had no part in
 it and who were given only the requirements and the plan. Each finding below
@@ -149,4 +152,82 @@ each checked here by the shortest simulation that shows it.
        corner and breaks the loops there.
      - ``cmfb`` bench at every corner, with the replica loop also at the code 0
        and code 63 currents: least margin 69.6 degrees at typical.
+
+
+4. Findings of the review of the revision
+-----------------------------------------
+
+The revision (chopped replica, swing and tracking, tuning range, noise and
+the drawn core) was read again before it was built. The table below lists
+each finding with the run that covers it and its result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - finding
+     - fix
+     - test or run that covers it, and its result
+   * - DR-11
+     - fatal
+     - The charge of the cell side carried across Crep at the exchange moves
+       with the passive crossings, and long switches add channel charge
+       that no trim holds.
+     - Switches 0.3 um long, sized from a resistance sweep. The cell outputs
+       are shorted in the exchange gap, so their charge is dumped rather
+       than carried (design notes 2.14, 2.20).
+     - ``switch_sweep`` at slow: at most 8.84 kohm on the reset switch and
+       6.83 kohm on the input and exchange switches. Calibrated cutoff at
+       slow transistors with bcs passives 1.0148 MHz and at fast with wcs
+       passives 0.9765 MHz (``make crossings``). The chopped reading sits
+       1.44 to 2.55 % below the unchopped one over corners and codes, a
+       spread of 1.1 % against the 0.3 % budget. Open.
+   * - DR-12
+     - serious
+     - Reversing the step at mid-window has no partner edge, which costs 3
+       to 7 % at slow.
+     - One idle period at mid between the halves, the exchange on its
+       falling edge, 10 cycles a bit and 69 in all.
+     - ``replica_codes``, chopped against unchopped at codes 4, 17 and 59:
+       -1.67, -1.96 and -2.46 % at typical, -1.44, -1.71 and -2.21 % at
+       slow, -1.96, -2.28 and -2.55 % at fast. The calibration takes 68.3
+       cycles at every corner.
+   * - DR-13
+     - fatal
+     - Four cells at 50 mV with Crep doubled read half the reference, so
+       the code pins at 63.
+     - Two cells at 100 mV each with Crep of 11 units and a trim per side.
+     - Calibrated codes 19, 57 and 6 at typical, slow and fast, with cutoffs
+       of 1.0141, 1.0130 and 1.0183 MHz on the extracted core. The slow, hot
+       crossing still pins at 63 (0.489 MHz, design notes 2.21). Open there.
+   * - DR-14
+     - serious
+     - With the exchange switches in the replica's path the core has no
+       replica integrator to measure, and a long switch lags 5 to 7 degrees.
+     - The integrator rows measure the filter's node-2 integrator,
+       V2/(V1 - V3), and the exchange switches are drawn in cirf_core.
+     - ``core_integrator`` of the extracted core: -91.15, -89.85 and
+       -91.92 degrees at typical, slow and fast. ``integrator`` at the
+       calibrated code: -91.06, -89.72 and -91.82 degrees. The ``cmfb``
+       bench with the switches in the replica loop: least margin 57.5
+       degrees at fast.
+   * - DR-15
+     - minor
+     - Cells left on Crep from the window's close to the strobe integrate
+       their offset with no partner.
+     - Outputs held open from the window's close until the next reset.
+     - ``replica`` over 30 samples at typical on the extracted core: 0.046 mV
+       sigma (0.196 mV mean, the same in every sample).
+   * - DR-16
+     - minor
+     - Degeneration alone brings the worst crossing only to about
+       195 uVrms against the 180 uVrms budget.
+     - Cu of 6 pF per side with its current, and a pair degeneration of
+       23 kohm. The mirrors stay undegenerated (design notes 2.11).
+     - Calibrated noise of 147.9, 161.5 and 154.2 uVrms at typical, slow and
+       fast on the extracted core, 129.6 at slow with bcs passives and 181.6
+       at fast with wcs passives (``make crossings``), against the budget of
+       180. Open at that crossing.
 

@@ -5,7 +5,7 @@
 """Draws doc/response.png and doc/function.png from the run folders of the
 calibrated and function benches, one per corner.
 
-Usage: python3 doc/plot_response.py RUN_FOLDER...
+Usage: python3 doc/plot_response.py [--extracted] RUN_FOLDER...
 
 Each RUN_FOLDER is the --out folder of a `signoff sim` or `signoff run`; the
 corner folders below it are found by their held_ac.txt and function_tones.txt.
@@ -31,8 +31,12 @@ def corner_of(path):
     return path.parent.name
 
 
-def main(folders):
-    ac_files = sorted(p for folder in folders for p in Path(folder).rglob("held_ac.txt"))
+def main(arguments):
+    view, folders = "schematic", arguments
+    if arguments[:1] == ["--extracted"]:
+        view, folders = "extracted core", arguments[1:]
+    ac_files = sorted(p for folder in folders for p in Path(folder).rglob("held_ac.txt")
+                      if p.parent.parent.name == "calibrated")
     tone_files = sorted(p for folder in folders for p in Path(folder).rglob("function_tones.txt"))
     if not ac_files or not tone_files:
         print("error: no held_ac.txt or function_tones.txt below the folders given", file=sys.stderr)
@@ -49,7 +53,7 @@ def main(folders):
     axis.set_ylim(-60, 5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title("Calibrated response, schematic")
+    axis.set_title(f"Calibrated response, {view}")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend()
     figure.tight_layout()

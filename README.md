@@ -19,29 +19,55 @@ is a hard macro that firmware never tunes.
 
 ## 1. Results
 
-The table below gives every row of the specification as the last sign-off run measured it (`signoff run signoff/cirf.toml` of commit 0fa410d, schematic). Every figure is
-simulated on the schematic, with transistors, junction areas and estimated wire loads; none is extracted, since the core
-is not drawn yet, and none comes from the model, which is not built yet. Corners are typical (tt, 1.20 V, 27 C), slow (ss,
-1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The verdict of that run is SIGNOFF OPEN: every
-failing item stands in `signoff/pending`. The calibrated codes were 17 at typical, 58 at slow and 4 at fast.
+The table below gives every row of the specification as the sign-off run of commit bc637e9 measured it
+(`signoff run signoff/cirf.toml`, with the replica's offset read as printed in mV as the configuration now states).
+Every figure of that run is simulated with the drawn core extracted (`extracted` below): cirf_core comes from its
+layout with Magic's wiring capacitance, and the DAC, bias, replica control and comparator from their schematics with
+estimated wire loads. None comes from the model, which is not built yet. Corners are typical (tt, 1.20 V, 27 C),
+slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The calibrated codes were 19 at
+typical, 57 at slow and 6 at fast. Every failing item stands in `signoff/pending`.
 
-| row of the specification | limit | typical | slow | fast | status |
-|---|---|---|---|---|---|
-| cutoff after calibration (MHz) | 0.95 to 1.05 | 1.0086 | 1.0095 | 1.0176 | met (stretch 3 % met) |
-| whole circuit: gain at 1 MHz against 100 kHz (dB) | -3.73 to -2.42 | -2.93 | -2.90 | -2.83 | met |
-| calibration time (cycles of 10 MHz) | at most 80 | 62.3 | 62.3 | 62.3 | met |
-| third harmonic, 200 kHz, 200 mVpp (dBc) | at most -38 | -50.3 | -59.0 | -46.1 | met (stretch -44 met) |
-| input noise, 10 kHz to 1 MHz (uVrms) | at most 200 | 188.3 | 210.0 | 194.1 | missed at slow, pending |
-| supply current, replica off (uA) | at most 300 | 166.7 | | | met |
-| common-mode loop phase margin, least of six (deg) | at least 45 | 69.6 | 70.6 | 66.6 | met |
-| bias current 2 us after the supply ramp (uA) | at least 2 | 4.83 | 3.52 | 7.21 | met |
-| replica input offset, sigma of 30 samples (mV) | at most 1.5 | 7.27 | | | missed, pending |
-| comparator offset, sigma of 30 samples (mV) | at most 3 | 1.97 | | | met |
-| integrator phase at 1 MHz (deg) | -93 to -87 | -90.42 | -88.92 | -91.06 | met |
-| model agreement, yield, logic bench, reset test, flow | | | | | not built, pending |
+| row of the specification | limit | typical | slow | fast | view | status |
+|---|---|---|---|---|---|---|
+| cutoff after calibration (MHz) | 0.95 to 1.05 | 1.0141 | 1.0130 | 1.0183 | extracted | met (stretch 3 % met) |
+| whole circuit: gain at 1 MHz against 100 kHz (dB) | -3.73 to -2.42 | -2.862 | -2.877 | -2.819 | extracted | met |
+| calibration time (cycles of 10 MHz) | at most 80 | 68.3 | 68.3 | 68.3 | extracted | met |
+| third harmonic, 200 kHz, 200 mVpp (dBc) | at most -38 | -50.1 | -50.7 | -46.5 | extracted | met (stretch -44 met) |
+| input noise, 10 kHz to 1 MHz (uVrms) | at most 200 | 147.9 | 161.5 | 154.2 | extracted | met |
+| supply current, replica off (uA) | at most 300 | 249.7 | | | extracted | met |
+| common-mode loop phase margin, least of six (deg) | at least 45 | 58.7 | 60.1 | 57.5 | extracted | met |
+| bias current 2 us after the supply ramp (uA) | at least 2 | 4.54 | 3.32 | 6.74 | schematic (bias_gen) | met |
+| replica input offset, sigma of 30 samples (mV) | at most 1.5 | 0.046 | | | extracted | met |
+| comparator offset, sigma of 30 samples (mV) | at most 3 | 1.97 | | | schematic (strongarm) | met |
+| integrator phase at 1 MHz, node 2 at the calibrated code (deg) | -93 to -87 | -91.06 | -89.72 | -91.82 | extracted | met |
+| model agreement, yield, logic bench, reset test, flow | | | | | | not built, pending |
 
-The calibrated response and the whole-circuit transient at the three corners are plotted in
-`doc/response.png` and `doc/function.png` (made by `doc/plot_response.py` from the same run).
+The drawn core has its own configuration, `signoff/cirf_core.toml` (run of commit bc637e9: SIGNOFF PASS). Its
+kit DRC is clean, LVS matches, and the phase of the node-2 integrator of the extracted core alone, with the tuning
+current set for a 1.00 MHz cutoff, is -91.15, -89.85 and -91.92 degrees at typical, slow and fast (-93 to -87).
+
+The calibrated response and the whole-circuit transient at the three corners are plotted in `doc/response.png` and
+`doc/function.png` (made by `doc/plot_response.py --extracted` from the same run).
+
+Beyond the three corners, the crossings of the specification's ranges were run on the schematic by `make crossings`
+(record in `doc/crossings_record.txt`), and the rows that miss there are kept in `signoff/crossings.toml`. The
+calibration holds the cutoff within 2.4 % at fast transistors with 1.08 V, at slow transistors with bcs passives and
+at fast transistors with wcs passives. At slow transistors, 1.08 V and 85 C, the corner of the yield row, the search
+still pins at code 63 and the cutoff falls to 0.489 MHz: the cells run out of headroom at the current that corner
+needs. That row and the review's budgets still missed are listed in `signoff/pending` with their figures.
+
+### Layout
+
+The core is drawn by one klayout.db script, `layout/cirf_core.py`, on the kit's PCells: the ten gm cells in one row
+with the replica in the middle, the MIM units of C1, C2, C3 and Crep interleaved in one array with a ring of dummies,
+and the degeneration and sense resistors as straight segments. It measures 737.8 x 335.1 um (247,000 um^2) and
+carries 7.3 pF of extracted wiring capacitance. The plot below is made by `doc/plot_layout.py`.
+
+![cirf_core layout](doc/layout.png)
+
+Two of the kit's rules are measured by the project's own scripts as the specification states them: LU.b
+(`layout/lu_b.py`, every N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide metal
+(`layout/wide_spacing.py`). Both find 0 violations on the core.
 
 
 ## 2. Use
@@ -51,8 +77,18 @@ the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command installed):
 
 | command | what it runs |
 |---|---|
-| `make function` | the main job: the whole circuit calibrating and filtering at the typical corner (about 6 minutes) |
-| `bash .ci/run` | the tests: installs the Python packages, builds the logic, runs the unit tests and `signoff run` on every configuration in `signoff/` |
+| `make function` | the main job: the whole circuit calibrating and filtering at the typical corner on the extracted core (about 11 minutes) |
+| `bash .ci/run` | the tests: installs the Python packages, builds the logic and the layout, runs the unit tests, the two rule scripts and `signoff run` on every configuration in `signoff/` |
+
+Other targets, outside CI:
+
+| target | what it runs |
+|---|---|
+| `make layout` | writes build/gds/cirf_core.gds |
+| `make layout-rules` | LU.b and the wide-metal spacing on the core, with their counts |
+| `make layout-plot` | redraws doc/layout.png |
+| `make review` | the characterisation benches of the design review, recorded in doc/review_record.txt |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings_record.txt |
 
 `.ci/run` calls `make test`, which is the test command. The project needs the `signoff` command, which
 judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed
@@ -65,6 +101,7 @@ off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`
 | netlist/ | hand-written SPICE, one block a file |
 | rtl/ | cal_sar and its d_cosim wrapper |
 | benches/ | ngspice decks, the command benches and the measurement code (benches/measure) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the klayout.db script of the drawn core and the two rule scripts |
+| signoff/ | the sign-off configurations (cirf, cirf_core, crossings), the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, and tests/faults with the planted faults |
-| doc/ | datasheet, design review and design notes |
+| doc/ | datasheet, design review, design notes, the review and crossings records, and the plots with their generators |
