@@ -75,8 +75,9 @@ Vdac  itune_dac dac_diode 0
 XMd1  dac_diode dac_diode 0 0 sg13_lv_nmos w=3.84u l=4u as=1.31p ad=1.31p ps=8.36u pd=8.36u
 XMd2  dac_diode dac_diode 0 0 sg13_lv_nmos w=3.84u l=4u as=1.31p ad=1.31p ps=8.36u pd=8.36u
 
-* Every filter and replica node starts at vcm, so the operating point is
-* found directly and no node is left to the transient fallback.
+* Every filter and replica node starts at vcm. On the schematic the operating
+* point is then found directly. On the extracted core some operating points
+* are still reached by the transient fallback.
 .nodeset v(n1p)={vcm_dc} v(n1n)={vcm_dc} v(n2p)={vcm_dc} v(n2n)={vcm_dc}
 .nodeset v(outp)={vcm_dc} v(outn)={vcm_dc} v(rep_p)={vcm_dc} v(rep_n)={vcm_dc}
 

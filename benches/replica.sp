@@ -62,8 +62,10 @@ Cloadn outn 0  0.5p
 *------------------------------------------------------------------------------
 * Defined start
 *------------------------------------------------------------------------------
-* Every filter and replica node starts near vcm, so the operating point is
-* found directly and no node is left to the transient fallback.
+* Every filter and replica node starts near vcm. On the schematic the
+* operating point is then found directly. The extracted core names the
+* replica's cell-side nodes differently, so they are not node-set here, and
+* some mismatch samples reach their operating point by the transient fallback.
 .param vstart = {0.6*vdd}
 .nodeset v(vcm)=vstart v(xanalog.mid)=vstart
 .nodeset v(xanalog.n1p)=vstart v(xanalog.n1n)=vstart

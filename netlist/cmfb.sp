@@ -52,7 +52,7 @@ XMnd vcmfb vcmfb vss vss  sg13_lv_nmos w={wnd} l=4u as={wnd*0.34e-6} ad={wnd*0.3
 *------------------------------------------------------------------------------
 * Node variants
 *------------------------------------------------------------------------------
-* The four loops see unlike loads, so each node sets its own diode current
+* The three loops see unlike loads, so each node sets its own diode current
 * (kpc) and diode width (wnd). Every variant gives at least 60 degrees.
 
 * node 1: eight CMFB shares on 6 pF, so a stiffer diode moves its pole up
@@ -69,8 +69,3 @@ Xcm vdd vss outp outn vref vcmfb vbn cmfb kpc=2 wnd=2.04u
 .subckt cmfb_node3 vdd vss outp outn vref vcmfb vbn
 Xcm vdd vss outp outn vref vcmfb vbn cmfb kpc=2 wnd=2.04u
 .ends cmfb_node3
-
-* replica: four shares on Crep
-.subckt cmfb_replica vdd vss outp outn vref vcmfb vbn
-Xcm vdd vss outp outn vref vcmfb vbn cmfb kpc=2 wnd=2.04u
-.ends cmfb_replica
