@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 VVP      := $(BUILD)/rtl/cal_sar_cosim.vvp
 
-.PHONY: all rtl unit signoff test function review crossings clean
+.PHONY: all rtl unit signoff test function review crossings flow clean
 
 all: rtl
 
@@ -23,6 +23,28 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+#------------------------------------------------------------------------------
+# Calibration logic benches, outside sign-off
+#------------------------------------------------------------------------------
+.PHONY: logic
+
+LOGIC := $(BUILD)/logic
+
+logic:
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -o $(LOGIC)/cal_sar_tb.vvp rtl/cal_sar.sv model/cirf_blocks.sv tb/cal_sar_tb.sv
+	iverilog -g2012 -o $(LOGIC)/cal_sar_reset_tb.vvp rtl/cal_sar.sv tb/cal_sar_reset_tb.sv
+	vvp -n $(LOGIC)/cal_sar_tb.vvp | tee $(LOGIC)/cal_sar_tb.log
+	vvp -n $(LOGIC)/cal_sar_reset_tb.vvp | tee $(LOGIC)/cal_sar_reset_tb.log
+	tail -n 1 $(LOGIC)/cal_sar_tb.log | grep -qx 'failures = 0'
+	tail -n 1 $(LOGIC)/cal_sar_reset_tb.log | grep -qx 'unknown_outputs = 0'
+
+#------------------------------------------------------------------------------
+# Calibration logic through the stock OpenROAD flow
+#------------------------------------------------------------------------------
+flow:
+	flow/run.sh
 
 #------------------------------------------------------------------------------
 # Drawn core and its own rule checks

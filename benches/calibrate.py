@@ -25,6 +25,11 @@ from benches.measure import cutoff, tone  # noqa: E402
 
 HELD = ROOT / "benches" / "held"
 COSIM = "$ROOT/build/rtl/cal_sar_cosim.vvp"
+NOISE = """noise v(outp,outn) vdiff dec 40 10k 1meg
+setplot noise2
+let noise_uvrms = inoise_total*1e6
+echo "noise_uvrms = $&noise_uvrms"
+"""
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                    r"Unable to open|no such vector|failed!", re.M)
 
@@ -111,7 +116,7 @@ def calibrate(env, folder):
 def held(env, code):
     vdd = env["SIGNOFF_VDD"]
     values = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT,
-              "REP_EN": 0, "INTEG": 0, "REF_HALF": 0.2, "REF_AC": ""}
+              "REP_EN": 0, "INTEG": 0, "REF_HALF": 0.2, "REF_AC": "", "NOISE": ""}
     values |= {f"CODE{bit}": vdd if code >> bit & 1 else 0 for bit in range(6)}
     return values
 
@@ -121,7 +126,7 @@ def held(env, code):
 #------------------------------------------------------------------------------
 def bench_calibrated(env, folder):
     code = calibrate(env, folder)
-    values = held(env, code)
+    values = held(env, code) | {"NOISE": NOISE}
     (folder / "controls.sp").write_text(fill("controls.sp", values))
     values["CONTROLS"] = folder / "controls.sp"
 

@@ -25,9 +25,6 @@ let itune_ua = -i(vsup)*1e6
 echo "supply_op_ua = $&itune_ua"
 ac dec 40 1k 100meg
 wrdata held_ac.txt v(outp)-v(outn) v(xanalog.n1p)-v(xanalog.n1n) v(xanalog.n2p)-v(xanalog.n2n)
-noise v(outp,outn) vdiff dec 40 10k 1meg
-setplot noise2
-let noise_uvrms = inoise_total*1e6
-echo "noise_uvrms = $&noise_uvrms"
+@NOISE@
 .endc
 .end
