@@ -27,6 +27,7 @@ Cloadn outn 0  0.5p
 save v(outp) v(outn) v(tone) v(done) v(rst_n) i(vsup)
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 +    v(xdut.xanalog.rep_p) v(xdut.xanalog.rep_n) v(xdut.xanalog.mid) v(xdut.integ)
++    v(refp) v(refn) v(xdut.strobe)
 * KLU runs the extracted core about five times faster than the default solver.
 option klu
 tran 2n 40u 0 5n
@@ -69,5 +70,9 @@ let code = (code0_v gt 0.6) + 2*(code1_v gt 0.6) + 4*(code2_v gt 0.6) + 8*(code3
 echo "code = $&code"
 
 wrdata function_tones.txt v(outp)-v(outn) v(tone)
+
+* calibration trace for the datasheet
+wrdata function_calibration.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
++    v(xdut.xanalog.rep_p)-v(xdut.xanalog.rep_n) v(refp)-v(refn) v(xdut.strobe)
 .endc
 .end

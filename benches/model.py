@@ -37,6 +37,9 @@ SIGNALS = {"rep_rst": 1, "integ": 0, "idle": 0, "swap": 0, "strobe": 0}
 EDGE_DELAY_NS = 0.2
 EDGE_NS = 0.5
 LEAD_NS = 100.0
+NUDGES = (1.0, 1.04, 0.96)
+POINT_FAILED = re.compile(r"solution failed|operating point failed|failed!|^\s*Error|timestep too small|"
+                          r"no such vector", re.M | re.I)
 
 
 #------------------------------------------------------------------------------
@@ -91,8 +94,9 @@ def dac(env, folder):
     for code in range(64):
         for bit in range(6):
             lines.append(f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}")
-        lines += ["op", f"let current = i(vmeter)", f'echo "dac {code} $&current"', "let vcm_v = v(vcm)",
-                  f'echo "vcm {code} $&vcm_v"', "destroy all"]
+        lines += ["op", "let current = i(vmeter)", f'echo "dac {code} $&current"', "let vcm_v = v(vcm)",
+                  f'echo "vcm {code} $&vcm_v"', "let itune_v = v(itune)", f'echo "itune {code} $&itune_v"',
+                  "destroy all"]
     for bit in range(6):
         lines.append(f"alter vcode{bit} dc = 0")
     lines += [f"alter vhalf dc = {vdd}", "op", "let current = i(vmeter)", 'echo "half $&current"']
@@ -103,41 +107,91 @@ def dac(env, folder):
     commons = [float(x) for x in re.findall(r"(?m)^vcm \d+ ([-+0-9.eE]+)$", log)]
     if len(currents) != 64 or len(commons) != 64:
         raise BenchError(f"the DAC run printed {len(currents)} codes, not 64")
-    half = float(re.search(r"(?m)^half ([-+0-9.eE]+)$", log).group(1)) - currents[0]
+    lowest = re.search(r"(?m)^itune 0 ([-+0-9.eE]+)$", log)
+    half = re.search(r"(?m)^half ([-+0-9.eE]+)$", log)
+    if not lowest or not half:
+        raise BenchError("the DAC run printed no itune voltage or half-LSB current")
+    half = float(half.group(1)) - currents[0]
     if min(currents) <= 0 or half <= 0:
         raise BenchError("the DAC gives no current at some code")
-    return currents, half, sum(commons) / len(commons)
+    return currents, half, sum(commons) / len(commons), float(lowest.group(1))
 
 
-def blocks(env, folder, currents, vcm, controls, strobe_ns):
-    lines = []
-    for point, current in enumerate(currents):
-        lines += [f"alterparam itune = {current:.6e}", "alterparam enable = 1", "reset",
-                  "save v(rep_p) v(rep_n) v(refp) v(refn)",
-                  f"tran 0.5n {strobe_ns + 10:.1f}n 0 2n",
-                  "let reading = v(rep_p) - v(rep_n)", "let reference = v(refp) - v(refn)",
-                  f"meas tran reading_v find reading at={strobe_ns:.2f}n",
-                  f"meas tran vref_v find reference at={strobe_ns:.2f}n",
-                  f'echo "replica {point} $&reading_v $&vref_v"', "destroy all",
-                  "alterparam enable = 0", "reset", "save all", "op",
-                  "let vitune = v(itune)", f'echo "bias {point} $&vitune"',
-                  "ac dec 20 50k 5meg",
-                  f"wrdata nodes_{point}.txt v(n1p)-v(n1n) v(n2p)-v(n2n) v(outp)-v(outn)",
-                  "destroy all"]
+def blocks(env, folder, currents, vcm, vitune, controls, strobe_ns, core):
+    """Cell parameters and replica readings at each current of the table.
+
+    A point whose operating point or analysis fails is run again at a current
+    a few percent away, since the table only needs points across the range.
+    """
+    netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    if core:
+        netlist_text += core.read_text() + (core.parent / "replica_int.sp").read_text()
     values = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "VCM": f"{vcm:.6f}",
-              "CURRENT0": f"{currents[0]:.6e}", "POINTS": "\n".join(lines)} | controls
-    log = simulate("blocks", fill_model("blocks.sp", values), folder)
+              "CURRENT0": f"{currents[0]:.6e}", "CORE": f".include {core}" if core else "",
+              "CELL_SIDE": cell_side(netlist_text, vcm) + f" v(itune)={vitune:.6f}"} | controls
 
-    replica = re.findall(r"(?m)^replica (\d+) ([-+0-9.eE]+) ([-+0-9.eE]+)$", log)
-    if [int(p) for p, _, _ in replica] != list(range(len(currents))):
-        raise BenchError("the block run printed no replica reading at some current")
-    cells = []
-    for point, current in enumerate(currents):
-        sweeps = [read_sweep(folder / f"nodes_{point}.txt", vector=k) for k in range(3)]
-        cells.append(nodes.fit(sweeps[0].freq, *(s.value for s in sweeps), INJECTED_A) | {"current": current})
-    readings = [float(r) for _, r, _ in replica]
-    references = [float(v) for _, _, v in replica]
-    return cells, readings, sum(references) / len(references)
+    found, table = {}, dict(enumerate(currents))
+    for attempt, nudge in enumerate(NUDGES):
+        todo = {point: current * nudge for point, current in table.items() if point not in found}
+        if not todo:
+            break
+        lines = []
+        for point, current in todo.items():
+            lines += [f'echo "point {point} start"',
+                      f"alterparam itune = {current:.6e}", "alterparam enable = 1", "reset",
+                      "save v(rep_p) v(rep_n) v(refp) v(refn)",
+                      f"tran 0.5n {strobe_ns + 10:.1f}n 0 2n",
+                      "let reading = v(rep_p) - v(rep_n)", "let reference = v(refp) - v(refn)",
+                      f"meas tran reading_v find reading at={strobe_ns:.2f}n",
+                      f"meas tran vref_v find reference at={strobe_ns:.2f}n",
+                      f'echo "replica {point} $&reading_v $&vref_v"', "destroy all",
+                      "alterparam enable = 0", "reset", "save all", "op",
+                      "let vitune = v(itune)", f'echo "bias {point} $&vitune"',
+                      "ac dec 20 50k 5meg",
+                      f"wrdata nodes_{point}.txt v(n1p)-v(n1n) v(n2p)-v(n2n) v(outp)-v(outn)",
+                      "destroy all"]
+        log = run_ngspice(f"blocks_{attempt}", fill_model("blocks.sp", values | {"POINTS": "\n".join(lines)}),
+                          folder)
+        for point, segment in re.findall(r"(?ms)^point (\d+) start$(.*?)(?=^point \d+ start$|\Z)", log):
+            point = int(point)
+            reading = re.search(rf"(?m)^replica {point} ([-+0-9.eE]+) ([-+0-9.eE]+)$", segment)
+            if POINT_FAILED.search(segment) or not reading or not (folder / f"nodes_{point}.txt").exists():
+                (folder / f"nodes_{point}.txt").unlink(missing_ok=True)
+                continue
+            sweeps = [read_sweep(folder / f"nodes_{point}.txt", vector=k) for k in range(3)]
+            cell = nodes.fit(sweeps[0].freq, *(s.value for s in sweeps), INJECTED_A) | {"current": todo[point]}
+            found[point] = (cell, float(reading.group(1)), float(reading.group(2)))
+            print(f"point {point}: {todo[point] * 1e6:.4f} uA, run {attempt + 1}")
+
+    missing = sorted(set(table) - set(found))
+    if missing:
+        raise BenchError(f"no operating point at table points {missing} after {len(NUDGES)} runs each")
+    ordered = [found[point] for point in sorted(found)]
+    references = [reference for _, _, reference in ordered]
+    return [cell for cell, _, _ in ordered], [reading for _, reading, _ in ordered], sum(references) / len(references)
+
+
+def run_ngspice(name, text, folder):
+    """One ngspice run whose per-point failures the caller reads from the log."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice stopped in {name} with exit {done.returncode}")
+    return log
+
+
+def cell_side(text, vcm):
+    """Nodesets of the replica's cell-side nodes, named as the netlist names them."""
+    if re.search(r"\bxrep_cell_p\b", text):
+        names = ("xcore.xrep_cell_p", "xcore.xrep_cell_n")
+    elif re.search(r"\bcell_p\b", text):
+        names = ("xcore.xrep.cell_p", "xcore.xrep.cell_n")
+    else:
+        raise BenchError("the netlist has no replica cell-side node cell_p")
+    return " ".join(f"v({name})={vcm:.6f}" for name in names)
 
 
 def comparator(env, folder):
@@ -160,15 +214,15 @@ def fill_model(template, values):
 #------------------------------------------------------------------------------
 # Parameter file
 #------------------------------------------------------------------------------
-def parameters(env, folder, points):
+def parameters(env, folder, points, core=None):
     image = compile_model(folder)
     vdd = float(env["SIGNOFF_VDD"])
     controls, strobe_ns = sequence(image, vdd)
 
-    dac_currents, half, vcm = dac(env, folder)
+    dac_currents, half, vcm, vitune = dac(env, folder)
     low, high = min(dac_currents) * 0.97, (max(dac_currents) + half) * 1.03
     currents = [low * (high / low) ** (k / (points - 1)) for k in range(points)]
-    cells, readings, vref = blocks(env, folder, currents, vcm, controls, strobe_ns)
+    cells, readings, vref = blocks(env, folder, currents, vcm, vitune, controls, strobe_ns, core)
     offset = comparator(env, folder)
 
     lines = [f"# CIRF model parameters, written by benches/model.py from block simulations",
@@ -225,7 +279,9 @@ def bench_model(env, folder):
 
 
 def bench_mc(env, folder):
-    image, params = parameters(env, folder, POINTS["mc"])
+    # The yield row is judged on the schematic blocks, so the core is taken
+    # from its schematic here while every other bench simulates it extracted.
+    image, params = parameters(env, folder, POINTS["mc"], core=ROOT / "netlist" / "cirf_core.sp")
     results = model_run(image, params, folder)
     inside = CUTOFF_MHZ[0] <= results["fc_mhz"] <= CUTOFF_MHZ[1]
     print(f"code = {int(results['code'])}")

@@ -307,3 +307,24 @@ it was fixed. Entries are grouped by block.
    noise at typical on the schematic and the same six margins on the cmfb
    bench, and runs the extracted core about five times faster. The .noise
    run stays on the default solver, because KLU breaks it.
+
+5. Model
+--------
+
+5.1 Node capacitance that moved with current
+   The first fit of the node equations over 20 kHz to 50 MHz gave C1 of
+   3.5 pF at the lowest current and 5.9 pF at the highest, and a node-2
+   conductance of 16 uS, with errors of 90 % at 50 MHz (model bench,
+   typical, extracted core). Above about 10 MHz the cells' second poles
+   show, which the one-pole cell of the model does not describe. The fit now
+   uses 50 kHz to 5 MHz, which gives C1 of 6.42 to 6.45 pF and C2 of 12.4 pF
+   at every current, and the model's cutoff at code 19 came within 0.13 %
+   of the transistors' .ac.
+
+5.2 No operating point at the lowest table current
+   In two of four mismatch samples at slow, 1.08 V, 85 C the block bench
+   found no operating point with the replica on at 2.6 uA, with KLU and
+   with the default solver alike. A start for the replica's cell side and
+   the tail-bias line and a 1 Tohm shunt on every node made most samples
+   converge. A point that still fails is run again at a current 4 % above
+   or below, since the table only needs points across the range.

@@ -4,6 +4,7 @@ CIRF core, replica control and comparator at set tuning currents
 *==============================================================================
 .include @HEADER@
 .include @NETLIST@
+@CORE@
 
 .param vcm_dc = @VCM@
 .param itune = @CURRENT0@
@@ -67,8 +68,11 @@ Vstrobe strobe  0 PWL(@STROBE@)
 .nodeset v(vcm)={vcm_dc} v(mid)={vcm_dc} v(ra_p)={vcm_dc} v(ra_n)={vcm_dc} v(rb_p)={vcm_dc} v(rb_n)={vcm_dc}
 
 * Some mismatch samples find no operating point at the lowest current, with
-* the default solver too. A 1 Tohm shunt on every node lets them converge
-* and loads no node by more than 1 pA.
+* the default solver too. A start for the replica's cell side, whose name
+* differs between the schematic and the extracted core, and a 1 Tohm shunt on
+* every node let them converge. The shunt loads no node by more than 1 pA.
+* The tail-bias line starts at its voltage for the lowest code.
+.nodeset @CELL_SIDE@
 .options klu rshunt=1e12
 
 .control
