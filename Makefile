@@ -67,8 +67,18 @@ layout-plot: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so the small ones fill the cores that
+# the main one leaves idle in its fault runs; each log is printed in turn.
 signoff: rtl layout
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	mkdir -p $(BUILD)
+	for config in $(CONFIGS); do \
+	    ( $(SIGNOFF) run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1; \
+	      echo $$? > $(BUILD)/$$(basename $$config .toml).signoff.status ) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); cat $(BUILD)/$$name.signoff.log; \
+	    [ "$$(cat $(BUILD)/$$name.signoff.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: rtl unit layout-rules signoff
 

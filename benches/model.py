@@ -32,12 +32,14 @@ INJECTED_A = 1e-9
 VSTEP_V = 0.2
 WINDOW_S = 400e-9
 CUTOFF_MHZ = (0.95, 1.05)
-POINTS = {"model": 5, "mc": 2}
+POINTS = {"model": 4, "mc": 2}
 SIGNALS = {"rep_rst": 1, "integ": 0, "idle": 0, "swap": 0, "strobe": 0}
 EDGE_DELAY_NS = 0.2
 EDGE_NS = 0.5
 LEAD_NS = 100.0
-NUDGES = (1.0, 1.04, 0.96)
+# Runs of a failed table point: current factor, start for the replica's cell
+# side, KLU. Convergence hangs on the start, so the later runs change it.
+RETRIES = ((1.0, True, True), (1.0, False, True), (1.0, True, False), (1.04, False, True), (0.96, True, True))
 POINT_FAILED = re.compile(r"solution failed|operating point failed|failed!|^\s*Error|timestep too small|"
                           r"no such vector", re.M | re.I)
 
@@ -120,19 +122,21 @@ def dac(env, folder):
 def blocks(env, folder, currents, vcm, vitune, controls, strobe_ns, core):
     """Cell parameters and replica readings at each current of the table.
 
-    A point whose operating point or analysis fails is run again at a current
-    a few percent away, since the table only needs points across the range.
+    A point whose operating point or analysis fails is run again with another
+    start or solver, and then at a current a few percent away, since the table
+    only needs points across the range.
     """
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
     if core:
         netlist_text += core.read_text() + (core.parent / "replica_int.sp").read_text()
+    start = ".nodeset " + cell_side(netlist_text, vcm) + f" v(itune)={vitune:.6f}"
     values = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "VCM": f"{vcm:.6f}",
-              "CURRENT0": f"{currents[0]:.6e}", "CORE": f".include {core}" if core else "",
-              "CELL_SIDE": cell_side(netlist_text, vcm) + f" v(itune)={vitune:.6f}"} | controls
+              "CURRENT0": f"{currents[0]:.6e}", "CORE": f".include {core}" if core else ""} | controls
 
     found, table = {}, dict(enumerate(currents))
-    for attempt, nudge in enumerate(NUDGES):
+    for attempt, (nudge, started, klu) in enumerate(RETRIES):
         todo = {point: current * nudge for point, current in table.items() if point not in found}
+        run = {"CELL_SIDE": start if started else "* no start for the cell side", "SOLVER": "klu" if klu else ""}
         if not todo:
             break
         lines = []
@@ -150,7 +154,7 @@ def blocks(env, folder, currents, vcm, vitune, controls, strobe_ns, core):
                       "ac dec 20 50k 5meg",
                       f"wrdata nodes_{point}.txt v(n1p)-v(n1n) v(n2p)-v(n2n) v(outp)-v(outn)",
                       "destroy all"]
-        log = run_ngspice(f"blocks_{attempt}", fill_model("blocks.sp", values | {"POINTS": "\n".join(lines)}),
+        log = run_ngspice(f"blocks_{attempt}", fill_model("blocks.sp", values | run | {"POINTS": "\n".join(lines)}),
                           folder)
         for point, segment in re.findall(r"(?ms)^point (\d+) start$(.*?)(?=^point \d+ start$|\Z)", log):
             point = int(point)
@@ -165,7 +169,7 @@ def blocks(env, folder, currents, vcm, vitune, controls, strobe_ns, core):
 
     missing = sorted(set(table) - set(found))
     if missing:
-        raise BenchError(f"no operating point at table points {missing} after {len(NUDGES)} runs each")
+        raise BenchError(f"no operating point at table points {missing} after {len(RETRIES)} runs each")
     ordered = [found[point] for point in sorted(found)]
     references = [reference for _, _, reference in ordered]
     return [cell for cell, _, _ in ordered], [reading for _, reading, _ in ordered], sum(references) / len(references)

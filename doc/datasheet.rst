@@ -45,15 +45,38 @@ done           output     high once the code is held
 code[5:0]      output     calibrated code
 =============  =========  ======================================================
 
-3. Performance
+3. Operating conditions
+-----------------------
+
+The block is specified and verified over the conditions below. The sign-off
+corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, wcs
+passives) and fast (ff, 1.32 V, 85 C, bcs passives). The yield run is at slow
+transistors and wcs passives with 1.08 V and 85 C.
+
+======================  ======================================================
+condition               value
+======================  ======================================================
+supply                  1.08 to 1.32 V
+temperature             0 to 85 C
+clock                   10 MHz, from the bench
+reference               400 mV differential about vcm, 1 kohm per side
+reset                   rst_n low for at least 5 us after vdd reaches 1.08 V
+output load             0.5 pF per side
+input source            1 kohm per side
+======================  ======================================================
+
+4. Performance
 --------------
 
-The table below gives each row of the specification with its result, from
-the ``signoff run`` of commit bc637e9. The core (cells, capacitors, CMFB and
-replica) is simulated from its extracted layout, and the DAC, bias, replica
-control and comparator from their schematics. The calibration logic is
-co-simulated where the row says so. The calibrated codes were 19 at typical,
-57 at slow and 6 at fast.
+The table below gives each row of the specification with its result from
+the CI run of commit @RUN@ (``signoff run`` on every configuration, clean
+clone). The view column says what was simulated: extracted means the drawn
+core (cells, capacitors, CMFB and replica) from its layout with Magic's
+wiring capacitance and the DAC, bias, replica control and comparator from
+their schematics; schematic means every block from its schematic; model
+means the real-number model of section 6 with parameters from block
+simulations in the view named. The calibrated codes were 19 at typical, 57
+at slow and 6 at fast.
 
 .. list-table::
    :header-rows: 1
@@ -63,100 +86,141 @@ co-simulated where the row says so. The calibrated codes were 19 at typical,
      - typical
      - slow
      - fast
+     - view
      - status
    * - cutoff after calibration (MHz)
      - 0.95 to 1.05
      - 1.0141
      - 1.0130
      - 1.0183
+     - extracted
      - met (stretch 3 % met)
    * - whole circuit: gain at 1 MHz against 100 kHz (dB)
      - -3.73 to -2.42
      - -2.862
      - -2.877
      - -2.819
+     - extracted
      - met
    * - calibration time (cycles of 10 MHz)
      - at most 80
      - 68.3
      - 68.3
      - 68.3
+     - extracted
      - met
    * - third harmonic, 200 kHz, 200 mVpp (dBc)
      - at most -38
      - -50.1
      - -50.7
      - -46.5
+     - extracted
      - met (stretch -44 met)
    * - input noise, 10 kHz to 1 MHz (uVrms)
      - at most 200
      - 147.9
      - 161.5
      - 154.2
+     - extracted
      - met
    * - supply current, replica off (uA)
      - at most 300
      - 249.7
-     - 
-     - 
+     -
+     -
+     - extracted
      - met
    * - common-mode loop phase margin, least of six (deg)
      - at least 45
      - 58.7
      - 60.1
      - 57.5
+     - extracted
      - met
    * - bias current 2 us after the supply ramp (uA)
      - at least 2
      - 4.54
      - 3.32
      - 6.74
+     - schematic
      - met
    * - replica input offset, sigma of 30 samples (mV)
      - at most 1.5
      - 0.046
-     - 
-     - 
+     -
+     -
+     - extracted
      - met
    * - comparator offset, sigma of 30 samples (mV)
      - at most 3
      - 1.97
-     - 
-     - 
+     -
+     -
+     - schematic
      - met
    * - integrator phase at 1 MHz, node 2 (deg)
      - -93 to -87
      - -91.06
      - -89.72
      - -91.82
+     - extracted
      - met
-   * - core alone, extracted: node-2 integrator phase (deg)
+   * - core alone: node-2 integrator phase (deg)
      - -93 to -87
      - -91.15
      - -89.85
      - -91.92
+     - extracted
      - met
-   * - model agreement, yield, logic bench, reset test, flow
-     - 
-     - 
-     - 
-     - 
-     - not built, pending
-
-Beyond the three corners the calibration was run at the crossings of the
-ranges on the schematic (``make crossings`` of the same commit). It holds the
-cutoff within 2.4 % at fast transistors with 1.08 V and at both crossings of
-passives against transistors. At slow transistors, 1.08 V and 85 C the
-search pins at code 63 and the cutoff falls to 0.489 MHz, so the block does
-not yet work there.
+   * - model cutoff against the transistors at the model's code (%)
+     - -2 to 2
+     - @AGREE_T@
+     - @AGREE_S@
+     - @AGREE_F@
+     - model (extracted)
+     - met
+   * - model's own calibrated cutoff (MHz)
+     - 0.95 to 1.05
+     - @MODEL_T@
+     - @MODEL_S@
+     - @MODEL_F@
+     - model (extracted)
+     - met
+   * - yield at slow, 1.08 V, 85 C, 40 samples (share)
+     - at least 0.95
+     -
+     - @YIELD@
+     -
+     - model (schematic)
+     - not met
+   * - logic bench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - logic
+     - met
+   * - flow: route violations, setup and hold slack (ns)
+     - 0, at least 0, at least 0
+     - 0, @SETUP@, @HOLD@
+     -
+     -
+     - routed
+     - met
 
 The calibrated response at the three corners is shown below.
 
 .. image:: response.png
 
+Beyond the three corners the calibration was run at the crossings of the
+ranges on the schematic (``make crossings`` of commit bc637e9). It holds the
+cutoff within 2.4 % at fast transistors with 1.08 V and at both crossings of
+passives against transistors. At slow transistors, 1.08 V and 85 C the
+search pins at code 63 and the cutoff falls to 0.489 MHz, so the block does
+not yet work there. Section 7 gives the cause.
 
-4. Operation
-------------
+5. Calibration
+--------------
 
 After rst_n rises the logic waits eight cycles, then decides one bit in ten
 cycles, MSB first. The table below gives the cycles of one bit.
@@ -178,14 +242,99 @@ cycle  phase    action
 The two orientations each last 2.5 periods, so the cells' offset cancels
 within the bit. The search takes 8 + 6 x 10 + 1 = 69 cycles. At done the
 replica is switched off and clamped to the ladder's mid tap, the half-LSB
-source is switched on and the code is held until the next reset.
+source is switched on and the code is held until the next reset. The trace
+below is the function bench at typical on the extracted core: the code, and
+the replica's reading against the reference with its value at each strobe.
 
-5. Area
+.. image:: calibration.png
+
+6. Real-number model
+--------------------
+
+The model (``model/cirf_model.sv``) writes the filter as its three node
+equations with one cell's Gm and parasitic pole and each node's capacitance
+and conductance, and the replica as its own integrator, chopped as cal_sar
+drives it. The model bench takes its parameters at each corner from block
+simulations on the extracted core: the DAC's current at all 64 codes, and at
+four tuning currents the filter's node transfers with a test current into
+node 2 (fitted from 50 kHz to 5 MHz) and the chopped replica's reading at the
+strobe. The comparator's offset at its operating point comes from its own
+trip-point search. The model then runs rtl/cal_sar.sv against its replica,
+and one transistor .ac of the whole circuit at the model's code checks its
+cutoff.
+
+The parameters at the middle of the table are listed below for each corner.
+
+@PARAMS@
+
+Before calibration the cutoff spreads as the table below gives, from the
+model's sweep of all 64 codes with the half-LSB source off.
+
+@SPREAD@
+
+.. image:: model_sweep.png
+
+7. Yield run
+------------
+
+The mc bench runs 40 fixed-seed mismatch samples at slow, 1.08 V, 85 C on
+the schematic blocks. For each sample it measures the DAC, the filter's node
+transfers and the chopped replica's reading at two tuning currents, and the
+comparator's offset, and the model turns them into a calibrated cutoff.
+@YIELD_TEXT@
+
+.. image:: yield.png
+
+8. Calibration logic
+--------------------
+
+cal_sar is checked by a self-checking testbench around the model's replica
+and comparator (``tb/cal_sar_tb.sv``): 1341 searches over targets from -2
+to 65 LSB in steps of 0.05 LSB, the pin sequence of each bit, done within
+80 cycles, the replica off and clamped after done, and resets at 11 points
+of a search. A reset test (``tb/cal_sar_reset_tb.sv``) counts unknown
+outputs after reset in Icarus. A planted decision-polarity slip gives 1352
+failures.
+
+The logic goes through the stock OpenROAD flow on sg13g2_stdcell at 10 MHz
+(``flow/run.sh``), timed at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) libraries with a 5 % derate. The results of the same CI run are
+listed below.
+
+=====================  =====================================================
+figure                 value
+=====================  =====================================================
+route violations       0
+worst setup slack      @SETUP@ ns
+worst hold slack       @HOLD@ ns
+cell area              2,468 um^2
+block area             14,335 um^2 (die of the flow's floorplan)
+=====================  =====================================================
+
+9. Area
 -------
 
 The drawn core measures 737.8 x 335.1 um (247,000 um^2). Its capacitor array
 holds 110 MIM units of 0.5 pF, two trim units and a ring of dummies, and
 takes about half of the area. The core carries 7.3 pF of extracted wiring
-capacitance. Its layout is shown below.
+capacitance. The DAC, bias, replica control and comparator are not drawn.
+Their devices take about 11,000 um^2 (10,000 um^2 of it the comparator's and
+the ladder's MIM and rppd), so with twice that for their layout and the
+logic's 14,335 um^2 the whole IP is estimated at about 0.28 mm^2. The core's
+layout is shown below.
 
 .. image:: layout.png
+
+10. Open items
+--------------
+
+Every item below stands in ``signoff/pending`` with its figure.
+
+* The yield row, and the cutoff at slow transistors, 1.08 V and 85 C. The
+  chopped replica cannot reach the reference at any code there, and at
+  code 63 the whole circuit's filter nodes collapse, so the block does not
+  calibrate at that corner.
+* Budgets of the design review and the plan not met yet: the cell's output
+  resistance and swing margins, the replica's common mode over the window,
+  the spread of the exchange loss, the DAC's step at the lowest code used and
+  the 180 uVrms noise budget at one crossing.

@@ -321,10 +321,13 @@ it was fixed. Entries are grouped by block.
    at every current, and the model's cutoff at code 19 came within 0.13 %
    of the transistors' .ac.
 
-5.2 No operating point at the lowest table current
+5.2 No operating point with the replica on
    In two of four mismatch samples at slow, 1.08 V, 85 C the block bench
    found no operating point with the replica on at 2.6 uA, with KLU and
-   with the default solver alike. A start for the replica's cell side and
-   the tail-bias line and a 1 Tohm shunt on every node made most samples
-   converge. A point that still fails is run again at a current 4 % above
-   or below, since the table only needs points across the range.
+   with the default solver alike, and on the core with the replica
+   capacitor slip it failed at typical at the lowest and highest currents
+   (fault run of the CI run of commit 6024713). Whether a start for the
+   replica's cell side helps depends on the case: it mended the first and
+   caused the second. Every node now has a 1 Tohm shunt, and a point that
+   fails is run again without the start, then with the default solver,
+   then at a current 4 % above or below.

@@ -31,7 +31,9 @@ HERE = Path(__file__).resolve().parent
 
 
 def found(folders, name, bench):
-    return sorted(p for folder in folders for p in Path(folder).rglob(name) if p.parent.parent.name == bench)
+    """Files of one bench below the folders, leaving out the planted-fault runs."""
+    return sorted(p for folder in folders for p in Path(folder).rglob(name)
+                  if p.parent.parent.name == bench and "faults" not in p.parts)
 
 
 #------------------------------------------------------------------------------
@@ -104,7 +106,9 @@ def yield_histogram(logs):
     inside = sum(0.95 <= fc <= 1.05 for fc in cutoffs)
 
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.hist(cutoffs, bins=np.arange(0.80, 1.301, 0.01), color="tab:orange")
+    low = min(0.90, np.floor(min(cutoffs) * 20) / 20)
+    high = max(1.10, np.ceil(max(cutoffs) * 20) / 20)
+    axis.hist(cutoffs, bins=np.arange(low, high + 0.001, 0.01), color="tab:orange")
     axis.axvspan(0.95, 1.05, color="grey", alpha=0.2)
     axis.set_xlabel("calibrated cutoff of the model (MHz)")
     axis.set_ylabel("samples")
@@ -117,8 +121,7 @@ def yield_histogram(logs):
 def main(folders):
     traces = found(folders, "function_calibration.txt", "function")
     sweeps = found(folders, "model_sweep.txt", "model")
-    samples = sorted(p for folder in folders for p in Path(folder).rglob("command.log")
-                     if p.parent.parent.name == "mc")
+    samples = found(folders, "command.log", "mc")
     if not traces or not sweeps or not samples:
         print("error: no calibration trace, model sweep or mc sample below the folders given", file=sys.stderr)
         return 1

@@ -67,13 +67,13 @@ Vstrobe strobe  0 PWL(@STROBE@)
 .nodeset v(outp)={vcm_dc} v(outn)={vcm_dc} v(rep_p)={vcm_dc} v(rep_n)={vcm_dc}
 .nodeset v(vcm)={vcm_dc} v(mid)={vcm_dc} v(ra_p)={vcm_dc} v(ra_n)={vcm_dc} v(rb_p)={vcm_dc} v(rb_n)={vcm_dc}
 
-* Some mismatch samples find no operating point at the lowest current, with
-* the default solver too. A start for the replica's cell side, whose name
-* differs between the schematic and the extracted core, and a 1 Tohm shunt on
-* every node let them converge. The shunt loads no node by more than 1 pA.
-* The tail-bias line starts at its voltage for the lowest code.
-.nodeset @CELL_SIDE@
-.options klu rshunt=1e12
+* Some cores and mismatch samples find no operating point with the replica
+* on at one current or another. A 1 Tohm shunt on every node helps and loads
+* no node by more than 1 pA. A point that still fails is run again with or
+* without a start for the replica's cell side and the tail-bias line, and
+* with the other solver (see benches/model.py).
+@CELL_SIDE@
+.options @SOLVER@ rshunt=1e12
 
 .control
 set num_threads=1
