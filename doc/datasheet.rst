@@ -69,7 +69,7 @@ input source            1 kohm per side
 --------------
 
 The table below gives each row of the specification with its result from
-the CI run of commit @RUN@ (``signoff run`` on every configuration, clean
+the CI run of commit 2e97776 (``signoff run`` on every configuration, clean
 clone). The view column says what was simulated: extracted means the drawn
 core (cells, capacitors, CMFB and replica) from its layout with Magic's
 wiring capacitance and the DAC, bias, replica control and comparator from
@@ -174,22 +174,22 @@ at slow and 6 at fast.
      - met
    * - model cutoff against the transistors at the model's code (%)
      - -2 to 2
-     - @AGREE_T@
-     - @AGREE_S@
-     - @AGREE_F@
+     - -0.15
+     - 0.38
+     - -0.00
      - model (extracted)
      - met
    * - model's own calibrated cutoff (MHz)
      - 0.95 to 1.05
-     - @MODEL_T@
-     - @MODEL_S@
-     - @MODEL_F@
+     - 1.0223
+     - 1.0136
+     - 1.0183
      - model (extracted)
      - met
    * - yield at slow, 1.08 V, 85 C, 40 samples (share)
      - at least 0.95
      -
-     - @YIELD@
+     - 0 of 40
      -
      - model (schematic)
      - not met
@@ -202,7 +202,7 @@ at slow and 6 at fast.
      - met
    * - flow: route violations, setup and hold slack (ns)
      - 0, at least 0, at least 0
-     - 0, @SETUP@, @HOLD@
+     - 0, 9.64, 0.114
      -
      -
      - routed
@@ -265,14 +265,42 @@ cutoff.
 
 The parameters at the middle of the table are listed below for each corner.
 
-@PARAMS@
+==========  ==========  ========  ========  =======  =======  =======  =======
+corner      itune (uA)  Gm (uS)   pole      C1 (pF)  C2 (pF)  C3 (pF)  G1 (uS)
+                                  (MHz)
+==========  ==========  ========  ========  =======  =======  =======  =======
+typical     11.54       20.44     26.6      6.45     12.40    6.34     3.57
+slow        18.01       22.03     34.1      7.01     13.54    6.84     6.03
+fast        8.09        17.98     20.7      5.91     11.26    5.84     2.29
+==========  ==========  ========  ========  =======  =======  =======  =======
+
+Each row is the table point nearest the current that the calibration chose.
+The capacitance of each node stays within 0.5 % over the whole range of
+current, while the conductance rises with it.
 
 Before calibration the cutoff spreads as the table below gives, from the
 model's sweep of all 64 codes with the half-LSB source off.
 
-@SPREAD@
+==========  ==========  ==========  ===========  ====  ===========  ===========
+corner      code 0      code 32     code 63      code  calibrated   transistors
+            (MHz)       (MHz)       (MHz)        found (MHz)        (MHz)
+==========  ==========  ==========  ===========  ====  ===========  ===========
+typical     0.657       1.118       1.271        20    1.0223       1.0238
+slow        0.514       0.905       1.037        56    1.0136       1.0097
+fast        0.817       1.370       1.606        6     1.0183       1.0183
+==========  ==========  ==========  ===========  ====  ===========  ===========
+
+At the reset code the cutoff spreads from 0.905 to 1.370 MHz over the three
+corners, and the calibration brings it within 2.3 % of 1.00 MHz at each. The
+model's code is the transistor calibration's code at fast, one above it at
+typical and one below it at slow.
 
 .. image:: model_sweep.png
+
+A planted slip of the step ladder, whose outer segments are drawn 150 um
+instead of 192 um long, makes each replica cell see 12 % too much step. In
+the fault run of the same CI run it moved the model's calibrated cutoff to
+0.903, 0.914 and 0.935 MHz (slow, typical, fast), outside the cutoff row.
 
 7. Yield run
 ------------
@@ -281,7 +309,12 @@ The mc bench runs 40 fixed-seed mismatch samples at slow, 1.08 V, 85 C on
 the schematic blocks. For each sample it measures the DAC, the filter's node
 transfers and the chopped replica's reading at two tuning currents, and the
 comparator's offset, and the model turns them into a calibrated cutoff.
-@YIELD_TEXT@
+In the CI run of commit 2e97776 every one of the 40 samples ended at code 63,
+with a model cutoff between 0.460 and 1.259 MHz, so the yield is 0 of 40
+against the 38 that the specification asks. At that corner the chopped
+replica reads 0.369 to 0.379 V at 3 % above the code 63 current, against a
+reference of 0.396 V, so the search runs to the top code in every sample. The row is
+open, with its cause in section 10.
 
 .. image:: yield.png
 
@@ -294,7 +327,7 @@ to 65 LSB in steps of 0.05 LSB, the pin sequence of each bit, done within
 80 cycles, the replica off and clamped after done, and resets at 11 points
 of a search. A reset test (``tb/cal_sar_reset_tb.sv``) counts unknown
 outputs after reset in Icarus. A planted decision-polarity slip gives 1352
-failures.
+failures in the fault run of the CI run of commit 2e97776.
 
 The logic goes through the stock OpenROAD flow on sg13g2_stdcell at 10 MHz
 (``flow/run.sh``), timed at the slow (1.08 V, 125 C) and fast (1.32 V,
@@ -305,8 +338,8 @@ listed below.
 figure                 value
 =====================  =====================================================
 route violations       0
-worst setup slack      @SETUP@ ns
-worst hold slack       @HOLD@ ns
+worst setup slack      9.64 ns
+worst hold slack       0.114 ns
 cell area              2,468 um^2
 block area             14,335 um^2 (die of the flow's floorplan)
 =====================  =====================================================

@@ -210,6 +210,28 @@ it was fixed. Entries are grouped by block.
    needs a cascode bias of its own for the sinks and wider tails, or less
    current per Gm with a lighter degeneration and the HD3 it costs.
 
+   The model and its yield run (CI run of commit 2e97776) showed which part
+   fails there. The chopped replica reads 0.369 to 0.379 V over the 40
+   samples at 3 % above the code 63 current, against a reference of
+   0.396 V, so no code reaches the trip point. The filter alone at that current works, but the whole circuit
+   held at code 63 has two operating points, and the one ngspice finds has
+   the filter's common mode collapsed (node 2 at 0.17 V, outputs at 8 mV),
+   which is where the 0.489 MHz and -11 dB come from. At 11 uA a tail and
+   with the replica at full swing the tails are 74 mV, the pair 9 mV and
+   the high-side mirror 27 mV below saturation.
+
+   A fourth attempt, run on the schematic only in a copy of the netlists of
+   commit af5e93e and not yet in the design, calibrates there: tails, sinks,
+   the core's bias diode and every device on vbn and vcmfb 1.5 times wider,
+   loads 14.4u/1.5u, the pair 7.2u/4u, the degeneration 38 um long
+   (19.4 kohm) and a DAC base of 5 units. ``signoff sim`` of the calibrated
+   bench gave code 43, 1.008 MHz, -56.9 dBc and 191.6 uVrms at slow_hot,
+   -38.4 dBc at slow_bcs, and 0.991, 0.993 and 0.984 MHz at typical, slow and
+   fast. The cmfb bench then has no value at typical, because its code-0
+   replica loop latches with the replica's common mode at 0.05 V, and the
+   drawn core, the mc run and the swing margins of the plan are not yet run
+   with it.
+
 3. Bias, DAC, replica control and comparator
 --------------------------------------------
 

@@ -19,13 +19,14 @@ is a hard macro that firmware never tunes.
 
 ## 1. Results
 
-The table below gives every row of the specification as the sign-off run of commit bc637e9 measured it
-(`signoff run signoff/cirf.toml`, with the replica's offset read as printed in mV as the configuration now states).
-Every figure of that run is simulated with the drawn core extracted (`extracted` below): cirf_core comes from its
-layout with Magic's wiring capacitance, and the DAC, bias, replica control and comparator from their schematics with
-estimated wire loads. None comes from the model, which is not built yet. Corners are typical (tt, 1.20 V, 27 C),
-slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The calibrated codes were 19 at
-typical, 57 at slow and 6 at fast. Every failing item stands in `signoff/pending`.
+The table below gives every row of the specification as the CI run of commit 2e97776 measured it (`.ci/run` on
+a clean clone, which runs `signoff run` on every configuration in `signoff/`). `extracted` means that cirf_core comes
+from its layout with Magic's wiring capacitance, and the DAC, bias, replica control and comparator from their
+schematics with estimated wire loads. `model` means the real-number model, with its parameters from block
+simulations in the view named. Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives) and
+fast (ff, 1.32 V, 85 C, bcs passives). The calibrated codes were 19 at typical, 57 at slow and 6 at fast. The
+datasheet, `doc/datasheet.rst`, gives the same results with the model's parameters. Every failing item stands in
+`signoff/pending`.
 
 | row of the specification | limit | typical | slow | fast | view | status |
 |---|---|---|---|---|---|---|
@@ -40,9 +41,13 @@ typical, 57 at slow and 6 at fast. Every failing item stands in `signoff/pending
 | replica input offset, sigma of 30 samples (mV) | at most 1.5 | 0.046 | | | extracted | met |
 | comparator offset, sigma of 30 samples (mV) | at most 3 | 1.97 | | | schematic (strongarm) | met |
 | integrator phase at 1 MHz, node 2 at the calibrated code (deg) | -93 to -87 | -91.06 | -89.72 | -91.82 | extracted | met |
-| model agreement, yield, logic bench, reset test, flow | | | | | | not built, pending |
+| model cutoff against the transistors at the model's code (%) | -2 to 2 | -0.15 | 0.38 | -0.00 | model (extracted) | met |
+| model's own calibrated cutoff (MHz), a row of the project | 0.95 to 1.05 | 1.0223 | 1.0136 | 1.0183 | model (extracted) | met |
+| yield at slow, 1.08 V, 85 C, 40 samples (share) | at least 0.95 | | 0 of 40 | | model (schematic) | not met, pending |
+| logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | logic | met |
+| flow: route violations; setup and hold slack (ns) | 0; at least 0 | 0; 9.64; 0.114 | | | routed | met |
 
-The drawn core has its own configuration, `signoff/cirf_core.toml` (run of commit bc637e9: SIGNOFF PASS). Its
+The drawn core has its own configuration, `signoff/cirf_core.toml` (same run: SIGNOFF PASS). Its
 kit DRC is clean, LVS matches, and the phase of the node-2 integrator of the extracted core alone, with the tuning
 current set for a 1.00 MHz cutoff, is -91.15, -89.85 and -91.92 degrees at typical, slow and fast (-93 to -87).
 
@@ -53,8 +58,9 @@ Beyond the three corners, the crossings of the specification's ranges were run o
 (record in `doc/crossings_record.txt`), and the rows that miss there are kept in `signoff/crossings.toml`. The
 calibration holds the cutoff within 2.4 % at fast transistors with 1.08 V, at slow transistors with bcs passives and
 at fast transistors with wcs passives. At slow transistors, 1.08 V and 85 C, the corner of the yield row, the search
-still pins at code 63 and the cutoff falls to 0.489 MHz: the cells run out of headroom at the current that corner
-needs. That row and the review's budgets still missed are listed in `signoff/pending` with their figures.
+still pins at code 63 and the cutoff falls to 0.489 MHz: the chopped replica cannot reach the reference at any code
+there, and at code 63 the whole circuit's filter nodes collapse. The yield row fails for the same reason (0 of 40
+samples). That row and the review's budgets still missed are listed in `signoff/pending` with their figures.
 
 ### Layout
 
@@ -89,6 +95,12 @@ Other targets, outside CI:
 | `make layout-plot` | redraws doc/layout.png |
 | `make review` | the characterisation benches of the design review, recorded in doc/review_record.txt |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings_record.txt |
+| `make logic` | the logic's self-checking bench and reset test in Icarus |
+| `make flow` | cal_sar through the stock OpenROAD flow, with its route violations and slack |
+
+The datasheet's plots are drawn from a run folder by `doc/plot_response.py --extracted build/signoff/cirf`
+(response, function), `doc/plot_calibration.py build/signoff/cirf` (calibration trace, model sweep, yield) and
+`make layout-plot` (layout).
 
 `.ci/run` calls `make test`, which is the test command. The project needs the `signoff` command, which
 judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed
@@ -100,6 +112,9 @@ off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`
 |---|---|
 | netlist/ | hand-written SPICE, one block a file |
 | rtl/ | cal_sar and its d_cosim wrapper |
+| model/ | the real-number SystemVerilog model: node equations, replica and comparator |
+| tb/ | the logic's self-checking testbench and reset test |
+| flow/ | the OpenROAD flow script of cal_sar, its settings and constraints, and its report reader |
 | benches/ | ngspice decks, the command benches and the measurement code (benches/measure) |
 | layout/ | the klayout.db script of the drawn core and the two rule scripts |
 | signoff/ | the sign-off configurations (cirf, cirf_core, crossings), the locked limits and the pending list |
