@@ -149,8 +149,8 @@ def blocks(env, folder, currents, vcm, vitune, controls, strobe_ns, core):
                       f"meas tran reading_v find reading at={strobe_ns:.2f}n",
                       f"meas tran vref_v find reference at={strobe_ns:.2f}n",
                       f'echo "replica {point} $&reading_v $&vref_v"', "destroy all",
-                      "alterparam enable = 0", "reset", "save all", "op",
-                      "let vitune = v(itune)", f'echo "bias {point} $&vitune"',
+                      "alterparam enable = 0", "reset",
+                      "save v(n1p) v(n1n) v(n2p) v(n2n) v(outp) v(outn)",
                       "ac dec 20 50k 5meg",
                       f"wrdata nodes_{point}.txt v(n1p)-v(n1n) v(n2p)-v(n2n) v(outp)-v(outn)",
                       "destroy all"]

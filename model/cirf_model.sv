@@ -330,7 +330,6 @@ module cirf_model;
     string   params_file, sweep_file;
     int      sweep, cycles;
     real     fc, fc_low, fc_high;
-    realtime released;
 
     initial begin
         rst_n       = 1'b0;
@@ -370,7 +369,6 @@ module cirf_model;
         // calibration
         #(5 * CLOCK_NS + 20.0);
         @(negedge clk) rst_n = 1'b1;
-        released = $realtime;
         cycles   = 0;
         while (!done && cycles < CYCLE_LIMIT) begin
             @(posedge clk);
