@@ -41,16 +41,16 @@ class BenchError(RuntimeError):
 #------------------------------------------------------------------------------
 # Deck handling
 #------------------------------------------------------------------------------
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+def environment(extra=()):
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", *extra)
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not set: {', '.join(missing)} (run through the sign-off command)")
     return {name: os.environ[name] for name in names}
 
 
-def fill(template, values):
-    text = (HELD / template).read_text()
+def fill(template, values, folder=HELD):
+    text = (folder / template).read_text()
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
     if left := re.findall(r"@[A-Z0-9_]+@", text):
@@ -58,14 +58,16 @@ def fill(template, values):
     return text
 
 
-def simulate(name, text, folder):
+def simulate(name, text, folder, check=True):
+    """One ngspice run. With check off, only a non-zero exit fails, and the
+    caller reads failures of single analyses from the log."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
-        found = ERROR.search(log)
+    if done.returncode != 0 or (check and ERROR.search(log)):
+        found = ERROR.search(log) if check else None
         raise BenchError(f"ngspice failed in {name}: {found.group(0) if found else 'exit ' + str(done.returncode)}")
     return log
 
@@ -116,9 +118,17 @@ def calibrate(env, folder):
 def held(env, code):
     vdd = env["SIGNOFF_VDD"]
     values = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT,
-              "REP_EN": 0, "INTEG": 0, "REF_HALF": 0.2, "REF_AC": "", "NOISE": ""}
+              "REP_EN": 0, "INTEG": 0, "REF_HALF": 0.2, "REF_AC": ""}
     values |= {f"CODE{bit}": vdd if code >> bit & 1 else 0 for bit in range(6)}
     return values
+
+
+def held_ac(env, folder, code, noise=""):
+    """The .ac (and .noise, if given) at a held code; returns the deck values and the log."""
+    values = held(env, code) | {"NOISE": noise}
+    (folder / "controls.sp").write_text(fill("controls.sp", values))
+    values["CONTROLS"] = folder / "controls.sp"
+    return values, simulate("held_ac", fill("ac.sp", values), folder)
 
 
 #------------------------------------------------------------------------------
@@ -126,11 +136,7 @@ def held(env, code):
 #------------------------------------------------------------------------------
 def bench_calibrated(env, folder):
     code = calibrate(env, folder)
-    values = held(env, code) | {"NOISE": NOISE}
-    (folder / "controls.sp").write_text(fill("controls.sp", values))
-    values["CONTROLS"] = folder / "controls.sp"
-
-    log = simulate("held_ac", fill("ac.sp", values), folder)
+    values, log = held_ac(env, folder, code, NOISE)
     sweep = read_sweep(folder / "held_ac.txt")
     print(f"fc_mhz = {cutoff.cutoff_hz(sweep) / 1e6:.5f}")
     print(f"dc_gain_db = {cutoff.dc_gain_db(sweep):.4f}")
@@ -142,11 +148,7 @@ def bench_calibrated(env, folder):
 
 
 def bench_integrator(env, folder):
-    code = calibrate(env, folder)
-    values = held(env, code)
-    (folder / "controls.sp").write_text(fill("controls.sp", values))
-    values["CONTROLS"] = folder / "controls.sp"
-    simulate("held_ac", fill("ac.sp", values), folder)
+    held_ac(env, folder, calibrate(env, folder))
     record = folder / "held_ac.txt"
     transfer = cutoff.node2_integrator(*(read_sweep(record, vector=k) for k in range(3)))
     print(f"phase_deg = {cutoff.phase_deg_at(transfer, 1e6):.3f}")

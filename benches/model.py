@@ -13,7 +13,6 @@ fc_error_pct; the mc bench prints in_spec, 1 when the model's calibrated
 cutoff lies within the cutoff row.
 """
 
-import math
 import re
 import subprocess
 import sys
@@ -22,7 +21,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.calibrate import BenchError, environment, fill, held, printed, simulate  # noqa: E402
+from benches.calibrate import BenchError, environment, fill, held_ac, printed, simulate  # noqa: E402
 from benches.measure import MeasureError, read_sweep  # noqa: E402
 from benches.measure import cutoff, nodes  # noqa: E402
 
@@ -103,7 +102,7 @@ def dac(env, folder):
         lines.append(f"alter vcode{bit} dc = 0")
     lines += [f"alter vhalf dc = {vdd}", "op", "let current = i(vmeter)", 'echo "half $&current"']
     values = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "POINTS": "\n".join(lines)}
-    log = simulate("dac", fill_model("dac.sp", values), folder)
+    log = simulate("dac", fill("dac.sp", values, MODEL), folder)
 
     currents = [float(x) for x in re.findall(r"(?m)^dac \d+ ([-+0-9.eE]+)$", log)]
     commons = [float(x) for x in re.findall(r"(?m)^vcm \d+ ([-+0-9.eE]+)$", log)]
@@ -154,8 +153,8 @@ def blocks(env, folder, currents, vcm, vitune, controls, strobe_ns, core):
                       "ac dec 20 50k 5meg",
                       f"wrdata nodes_{point}.txt v(n1p)-v(n1n) v(n2p)-v(n2n) v(outp)-v(outn)",
                       "destroy all"]
-        log = run_ngspice(f"blocks_{attempt}", fill_model("blocks.sp", values | run | {"POINTS": "\n".join(lines)}),
-                          folder)
+        deck = fill("blocks.sp", values | run | {"POINTS": "\n".join(lines)}, MODEL)
+        log = simulate(f"blocks_{attempt}", deck, folder, check=False)
         for point, segment in re.findall(r"(?ms)^point (\d+) start$(.*?)(?=^point \d+ start$|\Z)", log):
             point = int(point)
             reading = re.search(rf"(?m)^replica {point} ([-+0-9.eE]+) ([-+0-9.eE]+)$", segment)
@@ -175,18 +174,6 @@ def blocks(env, folder, currents, vcm, vitune, controls, strobe_ns, core):
     return [cell for cell, _, _ in ordered], [reading for _, reading, _ in ordered], sum(references) / len(references)
 
 
-def run_ngspice(name, text, folder):
-    """One ngspice run whose per-point failures the caller reads from the log."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice stopped in {name} with exit {done.returncode}")
-    return log
-
-
 def cell_side(text, vcm):
     """Nodesets of the replica's cell-side nodes, named as the netlist names them."""
     if re.search(r"\bxrep_cell_p\b", text):
@@ -204,15 +191,6 @@ def comparator(env, folder):
             f".include {env['SIGNOFF_NETLIST']}\n{body}")
     log = simulate("comparator", text, folder)
     return -printed(log, "offset_mv") * 1e-3
-
-
-def fill_model(template, values):
-    text = (MODEL / template).read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    if left := re.findall(r"@[A-Z0-9_]+@", text):
-        raise BenchError(f"{template}: no value for {', '.join(sorted(set(left)))}")
-    return text
 
 
 #------------------------------------------------------------------------------
@@ -268,10 +246,7 @@ def bench_model(env, folder):
     results = model_run(image, params, folder)
     code = int(results["code"])
 
-    values = held(env, code) | {"NOISE": ""}
-    (folder / "controls.sp").write_text(fill("controls.sp", values))
-    values["CONTROLS"] = folder / "controls.sp"
-    simulate("held_ac", fill("ac.sp", values), folder)
+    held_ac(env, folder, code)
     transistors = cutoff.cutoff_hz(read_sweep(folder / "held_ac.txt")) / 1e6
 
     for name in ("fc_reset_mhz", "fc_lowest_mhz", "fc_highest_mhz", "cal_cycles", "itune_ua"):
@@ -301,9 +276,7 @@ def main(argv):
         print(f"usage: {argv[0]} {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     try:
-        env = environment() | {"SIGNOFF_CORNER": __import__("os").environ.get("SIGNOFF_CORNER", "")}
-        if not env["SIGNOFF_CORNER"]:
-            raise BenchError("not set: SIGNOFF_CORNER")
+        env = environment(extra=("SIGNOFF_CORNER",))
         BENCHES[argv[1]](env, Path(env["SIGNOFF_DIR"]))
     except (BenchError, MeasureError, ValueError, OSError, AttributeError) as error:
         print(f"error: {error}", file=sys.stderr)
