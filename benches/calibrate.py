@@ -4,11 +4,15 @@
 #==============================================================================
 """Calibrate at the sign-off corner, then measure the circuit at the code found.
 
-Usage: python3 benches/calibrate.py calibrated|integrator
+Usage: python3 benches/calibrate.py calibrated|short
 
-The sign-off command sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_VDD.  Every figure is printed as 'name = number'; any failed
-simulation or missing result ends the run with a non-zero exit code.
+calibrated runs the whole circuit from the supply ramp through reset, the
+search and two tones, then holds the code found for the .ac, .noise and a
+200 kHz tone. short stops the calibration once done is high and runs the
+same held analyses. The sign-off command sets SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD. Every figure is printed as
+'name = number'; any failed simulation or missing result ends the run with a
+non-zero exit code.
 """
 
 import os
@@ -21,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.measure import MeasureError, read_sweep, read_transient  # noqa: E402
-from benches.measure import cutoff, tone  # noqa: E402
+from benches.measure import common, cutoff, tone  # noqa: E402
 
 HELD = ROOT / "benches" / "held"
 COSIM = "$ROOT/build/rtl/cal_sar_cosim.vvp"
@@ -30,6 +34,20 @@ setplot noise2
 let noise_uvrms = inoise_total*1e6
 echo "noise_uvrms = $&noise_uvrms"
 """
+# tones start at 13.5 us, after done at about 12.9 us; one 100 kHz period
+TONE_V = 0.04
+TONE_WINDOW = (15.5e-6, 25.5e-6)
+FULL_STOP = "25.5u"
+SHORT_STOP = "16u"
+TONES = """meas tran idd_avg AVG i(vsup) FROM=15.5u TO=25.5u
+let idd_ua = -idd_avg*1e6
+echo "idd_ua = $&idd_ua"
+wrdata calibration_tones.txt v(outp)-v(outn) v(tone)
+"""
+# nets of cirf_analog that the held tone starts from
+START_NETS = ("vcm", "outp", "outn", "xanalog.n1p", "xanalog.n1n", "xanalog.n2p", "xanalog.n2n",
+              "xanalog.mid", "xanalog.rep_p", "xanalog.rep_n", "xanalog.itune", "xanalog.vbp",
+              "xanalog.ra_p", "xanalog.ra_n", "xanalog.rb_p", "xanalog.rb_n")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                    r"Unable to open|no such vector|failed!", re.M)
 
@@ -98,11 +116,14 @@ def cosim_top(folder):
 #------------------------------------------------------------------------------
 # Calibration
 #------------------------------------------------------------------------------
-def calibrate(env, folder):
-    values = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
-              "COSIM_TOP": cosim_top(folder), "ROOT": ROOT}
-    log = simulate("calibrate", fill("calibrate.sp", values), folder)
+def calibrate(env, folder, short=False):
+    """The calibration transient; returns the code found and the log."""
     vdd = float(env["SIGNOFF_VDD"])
+    values = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
+              "COSIM_TOP": cosim_top(folder), "ROOT": ROOT, "HALF_VDD": f"{vdd / 2:.4f}", "TONE_V": TONE_V,
+              "STOP": f"stop when v(done_late) > {vdd / 2:.4f}" if short else "",
+              "TSTOP": SHORT_STOP if short else FULL_STOP, "TONES": "" if short else TONES}
+    log = simulate("calibrate", fill("calibrate.sp", values), folder)
     released, done = printed(log, "t_release"), printed(log, "t_done")
     code = 0
     for bit in range(6):
@@ -112,7 +133,9 @@ def calibrate(env, folder):
         code |= (level > 0.5 * vdd) << bit
     print(f"cal_cycles = {(done - released) / 100e-9:.3f}")
     print(f"code = {code}")
-    return code
+    for name in ("rep_cm_error_mv", "rep_cm_window_mv", "mid_vcm_mv"):
+        print(f"{name} = {printed(log, name):.3f}")
+    return code, log
 
 
 def held(env, code):
@@ -124,37 +147,77 @@ def held(env, code):
 
 
 def held_ac(env, folder, code, noise=""):
-    """The .ac (and .noise, if given) at a held code; returns the deck values and the log."""
+    """The .ac (and .noise, if given) at a held code; returns the deck values and the log.
+
+    The operating point is printed first, for the common-mode check and as
+    the start of later held runs.
+    """
     values = held(env, code) | {"NOISE": noise}
     (folder / "controls.sp").write_text(fill("controls.sp", values))
     values["CONTROLS"] = folder / "controls.sp"
-    return values, simulate("held_ac", fill("ac.sp", values), folder)
+    levels = [common.deck_lines()]
+    for number, net in enumerate(START_NETS):
+        levels += [f"let level{number} = v({net})", f'echo "level {net} $&level{number}"']
+    log = simulate("held_ac", fill("ac.sp", values | {"LEVELS": "\n".join(levels)}), folder)
+    return values, log
+
+
+def start_from(log):
+    """.nodeset lines from the levels that held_ac printed."""
+    levels = dict(re.findall(r"(?m)^level (\S+) ([-+0-9.eE]+)$", log))
+    missing = [net for net in START_NETS if net not in levels]
+    if missing:
+        raise BenchError(f"no operating level of {', '.join(missing)} in the held .ac log")
+    return "\n".join(f".nodeset v({net})={float(levels[net]):.6f}" for net in START_NETS)
+
+
+def common_mode(log, where):
+    """Prints each loop's common-mode error and returns the worst one."""
+    errors = common.errors(log)
+    for loop, error in errors.items():
+        print(f"cm_{loop}_{where}_mv = {error:.3f}")
+    return common.worst(errors)[1]
 
 
 #------------------------------------------------------------------------------
 # Benches
 #------------------------------------------------------------------------------
-def bench_calibrated(env, folder):
-    code = calibrate(env, folder)
+def held_figures(env, folder, code):
+    """Cutoff, integrator phase, noise and HD3 at the held code."""
     values, log = held_ac(env, folder, code, NOISE)
-    sweep = read_sweep(folder / "held_ac.txt")
+    record = folder / "held_ac.txt"
+    sweep = read_sweep(record)
     print(f"fc_mhz = {cutoff.cutoff_hz(sweep) / 1e6:.5f}")
     print(f"dc_gain_db = {cutoff.dc_gain_db(sweep):.4f}")
-    print(f"noise_uvrms = {printed(log, 'noise_uvrms'):.3f}")
-
-    simulate("held_tone", fill("tone.sp", values), folder)
-    record = read_transient(folder / "held_tone.txt")
-    print(f"hd3_dbc = {tone.hd_dbc(record, 200e3, harmonic=3, window=(5e-6, 25e-6)):.3f}")
-
-
-def bench_integrator(env, folder):
-    held_ac(env, folder, calibrate(env, folder))
-    record = folder / "held_ac.txt"
     transfer = cutoff.node2_integrator(*(read_sweep(record, vector=k) for k in range(3)))
-    print(f"phase_deg = {cutoff.phase_deg_at(transfer, 1e6):.3f}")
+    print(f"integrator_phase_deg = {cutoff.phase_deg_at(transfer, 1e6):.3f}")
+    print(f"noise_uvrms = {printed(log, 'noise_uvrms'):.3f}")
+    worst = common_mode(log, "ac")
+
+    values |= {"NODESET": start_from(log), "LEVELS": common.deck_lines(index=0)}
+    tone_log = simulate("held_tone", fill("tone.sp", values), folder)
+    record = read_transient(folder / "held_tone.txt")
+    print(f"hd3_dbc = {tone.hd_dbc(record, 200e3, harmonic=3, window=(5e-6, 15e-6)):.3f}")
+    worst = max(worst, common_mode(tone_log, "tone"))
+    print(f"cm_error_mv = {worst:.3f}")
 
 
-BENCHES = {"calibrated": bench_calibrated, "integrator": bench_integrator}
+def bench_calibrated(env, folder):
+    code, log = calibrate(env, folder)
+    print(f"idd_ua = {printed(log, 'idd_ua'):.3f}")
+    record = folder / "calibration_tones.txt"
+    gain = tone.relative_gain_db(read_transient(record, vector=0), read_transient(record, vector=1),
+                                 1e5, 1e6, window=TONE_WINDOW)
+    print(f"gain_1mhz_db = {gain:.4f}")
+    held_figures(env, folder, code)
+
+
+def bench_short(env, folder):
+    code, _ = calibrate(env, folder, short=True)
+    held_figures(env, folder, code)
+
+
+BENCHES = {"calibrated": bench_calibrated, "short": bench_short}
 
 
 def main(argv):

@@ -75,17 +75,19 @@ Vdac  itune_dac dac_diode 0
 XMd1  dac_diode dac_diode 0 0 sg13_lv_nmos w=3.84u l=4u as=1.31p ad=1.31p ps=8.36u pd=8.36u
 XMd2  dac_diode dac_diode 0 0 sg13_lv_nmos w=3.84u l=4u as=1.31p ad=1.31p ps=8.36u pd=8.36u
 
-* Every filter and replica node starts at vcm. On the schematic the operating
-* point is then found directly. On the extracted core some operating points
-* are still reached by the transient fallback.
-.nodeset v(n1p)={vcm_dc} v(n1n)={vcm_dc} v(n2p)={vcm_dc} v(n2n)={vcm_dc}
-.nodeset v(outp)={vcm_dc} v(outn)={vcm_dc} v(rep_p)={vcm_dc} v(rep_n)={vcm_dc}
-
 * KLU runs the extracted core several times faster than the default solver.
-.options klu
+.options klu keepopinfo
 
 .control
 set noaskquit
+
+* Every operating point is a transient from rest with the supplies on, the
+* same start at every corner and loop. Newton from node sets reached the
+* code-0 replica loop in its collapsed state or not at all, depending on the
+* solver's path, and .ic cannot hold a node behind the MIM's series
+* resistance. From rest the replica's slow path needs about 30 us at code 0
+* and slow, so that loop is given 60 us.
+optran 0 0 0 20n 10u 0
 
 *------------------------------------------------------------------------------
 * DAC end currents
@@ -163,6 +165,8 @@ set nodep = ( n1p n2p outp rep_p rep_p rep_p )
 set noden = ( n1n n2n outn rep_n rep_n rep_n )
 set sensep = ( s1p s2p s3p srp srp srp )
 set sensen = ( s1n s2n s3n srn srn srn )
+set loopref = ( vcm vcm vcm mid mid mid )
+set loopwait = ( 1e-5 1e-5 1e-5 3e-5 6e-5 3e-5 )
 foreach n $loops
   set k = $loopnode[$n]
   set name = $loopname[$n]
@@ -172,6 +176,7 @@ foreach n $loops
   set sn = $sensen[$n]
   alter Itune dc = $loopbias[$n]
 
+  optran 0 0 0 20n $loopwait[$n] 0
   alter Vz{$k}p ac = 1
   alter Vz{$k}n ac = 1
   ac dec 40 1k 1g
@@ -179,6 +184,20 @@ foreach n $loops
   set vplot = $curplot
   alter Vz{$k}p ac = 0
   alter Vz{$k}n ac = 0
+
+  * A loop whose node rests more than 80 mV from its reference has collapsed,
+  * and its record is left out so that the margin measurement fails. The
+  * operating point is the one that the .ac kept.
+  setplot previous
+  set ref = $loopref[$n]
+  let cm_mv = 1000 * ((v($np) + v($nn)) / 2 - v($ref))
+  echo "cm_error_{$name}_mv = $&cm_mv"
+  set cm = "$&cm_mv"
+  setplot $vplot
+  if abs($cm) > 80
+    echo "error: the $name loop rests $cm mV from its reference"
+    continue
+  end
 
   alter Iz{$k}p ac = 1
   alter Iz{$k}n ac = 1

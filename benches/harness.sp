@@ -11,8 +11,10 @@ Brefn  refn_drive 0  V = V(vcm) - 0.2
 Rrefp  refp_drive refp  1k
 Rrefn  refn_drive refn  1k
 
-* 10 MHz clock with 1 ns edges
-Vclk   clk_drive 0  PULSE(0 {vdd} 50n 1n 1n 49n 100n)
+* The 10 MHz clock runs for 95 periods from ten periods before the reset
+* release, so it covers the 80 cycles allowed for the search. The clock is
+* gated outside the calibration, which also spares the simulator its edges.
+Vclk   clk_drive 0  PULSE(0 {vdd} 5.05u 1n 1n 49n 100n 95)
 Rclk   clk_drive clk  1k
 Cclk   clk 0  5f
 

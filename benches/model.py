@@ -21,7 +21,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.calibrate import BenchError, environment, fill, held_ac, printed, simulate  # noqa: E402
+from benches.calibrate import BenchError, common_mode, environment, fill, held_ac, printed, simulate  # noqa: E402
 from benches.measure import MeasureError, read_sweep  # noqa: E402
 from benches.measure import cutoff, nodes  # noqa: E402
 
@@ -246,8 +246,9 @@ def bench_model(env, folder):
     results = model_run(image, params, folder)
     code = int(results["code"])
 
-    held_ac(env, folder, code)
+    _, log = held_ac(env, folder, code)
     transistors = cutoff.cutoff_hz(read_sweep(folder / "held_ac.txt")) / 1e6
+    print(f"cm_error_mv = {common_mode(log, 'ac'):.3f}")
 
     for name in ("fc_reset_mhz", "fc_lowest_mhz", "fc_highest_mhz", "cal_cycles", "itune_ua"):
         print(f"{name} = {results[name]:.5f}")

@@ -26,11 +26,13 @@ Ccmp   cmp 0  10f
 *------------------------------------------------------------------------------
 * Two bits of the search on the 10 MHz clock, each output 0.2 ns after its
 * edge with 0.5 ns ramps, as the logic's bridges give them. The windows open
-* at 0.3 us and 1.3 us. Each has two periods of step, one at rest with the
+* at 0.2 us and 1.0 us. Each has two periods of step, one at rest with the
 * exchange on the falling edge in its middle, two periods reversed, then the
-* outputs open until the reset closes at 1.0 us and 2.0 us.
-.param tw1 = 0.3002u
-.param tw2 = 1.3002u
+* outputs open until the reset closes at 0.9 us and 1.7 us. The reset
+* between them is one period, shorter than the search's three, because it
+* only clears the zero-step reading.
+.param tw1 = 0.2002u
+.param tw2 = 1.0002u
 .param tr  = 0.5n
 Vrst   rep_rst 0  PWL(0 {vdd} {tw1} {vdd} {tw1+tr} 0 {tw1+700n} 0 {tw1+700n+tr} {vdd}
 +                     {tw2} {vdd} {tw2+tr} 0 {tw2+700n} 0 {tw2+700n+tr} {vdd})
@@ -45,7 +47,7 @@ Vswap  swap 0     PWL(0 0 {tw1+250n} 0 {tw1+250n+tr} {vdd} {tw1+550n} {vdd} {tw1
 
 * zero step in the first window, the 200 mV step in the second, applied
 * while the reset is closed
-Vstep  stephalf 0  PWL(0 0 1.05u 0 1.1u 0.2)
+Vstep  stephalf 0  PWL(0 0 0.93u 0 0.95u 0.2)
 Brefp  refp_drive 0  V = V(vcm) + V(stephalf)
 Brefn  refn_drive 0  V = V(vcm) - V(stephalf)
 Rrefp  refp_drive refp  1k
@@ -76,11 +78,11 @@ Cloadn outn 0  0.5p
 .save v(xanalog.rep_p) v(xanalog.rep_n)
 * KLU runs the extracted core about five times faster than the default solver.
 .options klu
-.tran 1n 2.05u 0 5n
+.tran 1n 1.6u 0 5n
 
 * readings at the strobe, half a period after each window
-.meas tran read_zero FIND par('v(xanalog.rep_p)-v(xanalog.rep_n)') AT=0.8512u
-.meas tran read_step FIND par('v(xanalog.rep_p)-v(xanalog.rep_n)') AT=1.8512u
+.meas tran read_zero FIND par('v(xanalog.rep_p)-v(xanalog.rep_n)') AT=0.7512u
+.meas tran read_step FIND par('v(xanalog.rep_p)-v(xanalog.rep_n)') AT=1.5512u
 .meas tran read_step_mv PARAM='read_step*1e3'
 .meas tran offset_mv PARAM='200*read_zero/read_step'
 .end

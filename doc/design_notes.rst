@@ -34,6 +34,21 @@ it was fixed. Entries are grouped by block.
    never tested on its own, because the test record was also too short. The
    bad-input cases are now corruptions of an otherwise valid record.
 
+1.5 Calibration transient too slow for CI
+   CI took 35 min 53 s on eight cores (clean clone of commit f322f5d),
+   about 230 CPU-minutes, because three transients of the whole circuit ran
+   at each corner and each was slow. ngspice cuts trtol from 7 to 1 for any
+   circuit with XSPICE devices, and the clock ran from 50 ns, so its edges
+   forced short steps through the 5 us of wake. One transient a corner now
+   gives every whole-circuit figure, the clock runs for 95 periods from ten
+   periods before the reset release, and the calibrated bench sets
+   ``xtrtol`` back to 7. At typical on the schematic (``signoff sim`` on a
+   shared machine) the old calibration to 13.5 us took 17,198 steps and
+   340 s. The new transient to 25.5 us, with the tones, took 17,724 steps
+   and 266 s with the clock gated, and 12,048 steps and 196 s with
+   ``xtrtol`` as well. The last two gave the same figures to four digits
+   (code 15, 68.3 cycles, -3.031 dB at 1 MHz, 218.4 uA).
+
 2. Filter core
 --------------
 
@@ -231,6 +246,239 @@ it was fixed. Entries are grouped by block.
    replica loop latches with the replica's common mode at 0.05 V, and the
    drawn core, the mc run and the swing margins of the plan are not yet run
    with it.
+
+2.22 Replica under-read at low supply and heat
+   The replica_window runs of ``make window`` (working tree of commit
+   f322f5d, schematic) read the chopped replica at its strobe with the
+   controls of the first cal_sar window, and set the reading against the
+   filter's own .ac cutoff at the same code, half-LSB source off in both.
+   The tracking error, (reading/reference)/(fc/1.00 MHz) - 1, is +0.16 % at
+   typical and code 15, the code that the calibration finds there on the
+   schematic. Its values at 1.08 V, 85 C and wcs passives are given below.
+
+   ====  =======  =======  =======
+   code  ss       sf       fs
+   ====  =======  =======  =======
+   4     +0.01 %  +0.33 %  -0.44 %
+   30    -3.78 %  -0.08 %  -7.23 %
+   59    -21.1 %  -13.8 %  -25.3 %
+   ====  =======  =======  =======
+
+   The filter is at 0.88 to 0.90 MHz at code 30 and 1.12 to 1.18 MHz at
+   code 59, while the replica reads 336 and 368 mV at ss and 328 and 331 mV
+   at fs against 396 mV, so no code up to 59 trips there. The first device
+   out of saturation at the end of the window is the pair transistor on the
+   upper input (mid + 99 mV). At code 30 it is 94 mV out at fs and 72 mV at
+   ss, but 20 mV at sf, where the reading still tracks. The tails follow
+   (27 mV out at ss, 19 mV in at fs), and the high-side mirror outputs keep
+   16 to 29 mV. At code 59 the tails are 82 to 121 mV out, the pair 70 to
+   140 mV and the mirror outputs 1 to 37 mV.
+
+   The chain of the architecture's section 10.1 at ss and code 59 is 292 mV
+   of tail V_DSsat, 99 mV of input swing, 377 mV of pair V_GS, 173 mV of
+   output swing and 280 mV of mirror V_SDsat, 1221 mV against 1080 mV. At
+   code 30 it still closes at fs (+47 mV) and at ss misses by 4 mV, so it
+   does not explain fs. The input branch does. The diode load, the pair and
+   the tail are stacked from vdd, and the input common mode only shares
+   their slack between pair and tail. At code 30 the branch keeps 23 mV at
+   ss and 44 mV at fs, but the upper input hands it all to the tail. At
+   code 59 it needs 1214 mV at ss (664 mV of diode V_SG, 258 and 292 mV of
+   pair and tail V_DSsat) and is 134, 61 and 117 mV short at ss, sf and fs.
+   The under-read is therefore the input branch compressing under the
+   replica's step, and not its output swing. The levers are the diode
+   loads' V_SG and the tails' V_DSsat at the 85 C current, and a smaller
+   step per cell, since no common mode recovers what the branch lacks.
+
+2.23 Second operating point with the filter collapsed
+   The filter's cells take their input common mode from the node before,
+   and each CMFB can only release its sinks, while the 35 % tuning share of
+   every output sink stays on. A node that rests near 0 V therefore turns
+   off the pairs and mirrors of the cells it feeds, and nothing lifts it
+   again. A held .ac deck built like the held benches (code 63, half-LSB
+   source on, replica off), run by hand on the netlists that ``signoff``
+   writes for the schematic, found node 1 at 0.49 V, node 2 at 0.17 V and
+   the outputs at 8 mV at slow_hot (ss, 1.08 V, 85 C, wcs), with a DC gain
+   of -11.3 dB. Its operating point collapses the same way at fast_low and
+   fs_hot at code 63, and at slow_hot, fast_low and sf_hot at code 56. From
+   the supply ramp with the code held at 63 and the replica in reset, the
+   startup bench without a pull-up ends with node 2 at 0.166 V and the
+   outputs at 8 mV at slow_hot, and at 0.188 V and 27 mV at fast_low. At
+   code 0 and typical its node 2 is still at 0.216 V at the earliest reset
+   release.
+
+   cm_pullup now lifts every filter node side from vdd. One copy of the
+   bias_gen unit on vbp feeds two stacked NMOS diodes, and the stack never
+   refers to vcm, which is not valid until the bias has started. The upper
+   diode is a copy of the clamps. The lower one, 0.5u/8u, sets its source x
+   near a threshold, 0.29 to 0.42 V over the process and passive corners at
+   1.08 and 1.32 V, 0 to 85 C. Each node side has an 8u/0.5u clamp from
+   vdd with its gate on the top of the stack, so a clamp carries the unit
+   current with its node at x, 11 to 47 uA with its node at 0.2 V at the 85 C corners, and a
+   decade less for each 60 to 75 mV above x. The devices are listed below.
+
+   ========  =========  ===========================================
+   device    W/L        role
+   ========  =========  ===========================================
+   xmu       1u/10u     bias_gen unit copy, 0.19 to 0.38 uA
+   xd1       8u/0.5u    copy of one clamp
+   xd2       0.5u/8u    sets x near a threshold
+   xc1p..    8u/0.5u    one clamp a node side, six in all
+   ========  =========  ===========================================
+
+   A wide lower diode, as first planned, put x at 0.22 V at slow_hot, and
+   the clamps then held the nodes near 0.2 V against the code 63 sinks. To
+   test the escape, the held circuit was started from the collapsed levels
+   by .ic with the pull-up's gate held off, and the pull-up was enabled
+   3 us later. At code 63 the filter left the collapsed state at slow_hot,
+   fast_low and fs_hot with x at 0.33 V or more (slow_hot), and stayed there
+   with x at 0.30 V. The wider clamp keeps the subthreshold tail of a
+   narrower one but gives more current near 0.2 V, which lowered that
+   threshold (4u/1u clamps stayed collapsed at x = 0.33 V). The chosen x of
+   0.38 V at slow_hot leaves about 50 mV above it. A DC sweep of one clamp
+   beside bias_gen gives at most 8 nA at vcm - 100 mV (ss, bcs passives,
+   1.08 V, 85 C) and at most 2.6 nA at slow_hot. The held .ac deck with the
+   pull-up now finds node 2 at 0.55 V and a DC gain of -2.0 dB at slow_hot,
+   and no collapsed point at fast_low or fs_hot.
+
+   The startup bench now runs the whole analog part from the 1 us supply
+   ramp with the code held, the half-LSB source on and the replica as
+   cal_sar holds it in reset. It prints the largest common-mode move of the
+   four loops between the earliest reset release and the end at 20 us
+   (cm_settle_mv), the largest error against each loop's reference at the
+   end (cm_error_mv) and the pull-up's current at the end (pullup_na). The
+   table gives them from ``signoff sim`` of the startup bench on the
+   schematic, on the working tree of commit f322f5d with this change and
+   with the replica CMFB change of 2.24. The loop that sets cm_settle_mv is
+   given in parentheses. fast_low, sf_hot and fs_hot come from a
+   configuration with the corners of signoff/crossings.toml, and slow_hot is
+   the slow corner at 85 C.
+
+   ========  ===============  ==========  ========  ===============  ==========  ========
+   corner    settle, code 63  error (mV)  pull-up   settle, code 0   error (mV)  pull-up
+             (mV)                         (nA)      (mV)                         (nA)
+   ========  ===============  ==========  ========  ===============  ==========  ========
+   typical   7.6 (replica)    22.1        0.011     442 (replica)    14.0        0.004
+   slow      16.0 (replica)   11.2        0.058     249 (replica)    26.1        0.018
+   fast      2.3 (replica)    50.3        0.021     434 (replica)    12.3        0.005
+   slow_hot  11.1 (node 2)    334         7744      58.2 (replica)   9.5         0.54
+   fast_low  48.9 (node 1)    213         64.6      48.1 (replica)   10.5        0.25
+   sf_hot    10.9 (node 2)    75.5        3.6       279 (replica)    8.8         0.36
+   fs_hot    28.7 (node 3)    82.1        1.3       158 (replica)    9.0         0.12
+   ========  ===============  ==========  ========  ===============  ==========  ========
+
+   The bias reference 2 us after the ramp reads 4.53, 3.31 and 6.72 uA at
+   typical, slow and fast, and on the extracted core the planted start-up
+   fault still takes it to 0.0002, 0.00003 and 0.97 uA. On the extracted
+   core at code 63 and typical the bench gives 15.9 mV (replica), 2.9 mV and
+   0.005 nA. At code 0, as ``make startup-code0`` runs it, the extracted core
+   gives 267, 68 and 355 mV (replica), 38.2, 86.4 and 11.4 mV and at most
+   0.003 nA at typical, slow and fast. At slow the filter nodes settle 75 to
+   86 mV above vcm there, against 26 mV on the schematic, and a 60 us run
+   shows the same levels.
+
+   Several findings remain open. At code 63 and 1.08 V, 85 C (slow_hot and
+   fast_low) the filter's normal operating point is itself unstable. At
+   slow_hot the held circuit at that point rings at about 220 kHz without
+   decaying after a 2.5 mV kick, and from the ramp the common mode runs a
+   relaxation cycle at both corners in which the pull-up catches each fall
+   near 0.3 V. At those corners and
+   at sf_hot and fs_hot the CMFB has too little gain left at the code 63
+   current, and the nodes rest 70 to 130 mV below vcm in the held operating
+   point. At code 0 the replica's own common mode is still 48 to 442 mV
+   below mid at the release, because the replica has no pull-up, and the
+   12 pF of node 2 overshoots and is still 27 to 53 mV from its final level
+   at the release at typical, slow, slow_hot, sf_hot and fs_hot. At slow and
+   code 63 the replica's slow path moves 16 mV after the release.
+
+2.24 Replica CMFB awake from an arbitrary state
+   While the replica was disabled, vbn_rep and vcmfb_rep were pulled to 0 V
+   and the amplifier's tail was off, but Mfy kept its gate on the undriven
+   integrator node y. It sourced 1.1 to 1.9 uA into the pull-down of
+   vcmfb_rep, and each wake started from wherever y had drifted. A cold
+   start began at y = 0 V, where the full current of Mfy held the replica's
+   common mode near 0 V for about 4.5 us at typical, and at the first window
+   the common mode was still 15 to 27 mV below mid over the corners.
+
+   Cy is now split into a part from yt to vdd (38 %) and a part from y to
+   vss (62 %). While the replica is disabled, yt is held at vdd, which turns
+   Mfy off, and y at vss. Enabling joins the two, so the slow path always
+   wakes at 0.38 vdd, and a cold start, with both parts discharged, wakes at
+   the same point. y settles at 0.34 to 0.52 of vdd over the corners (vdd
+   less 0.62 to 0.72 V), at the low end where the slow path is slowest
+   (about 4 us per e-fold at slow) and at the high end where it is fastest.
+   A preset to a single node was tried on the schematic and did not serve.
+   From vss the slow path has to climb through the collapse above, from vdd
+   it read 47 mV above mid at the first window at typical, and from mid it
+   read 21 mV above at slow. The NMOS mirror of the slow path is now 16 um
+   long instead of 4 um. Its output sits at y, up to 0.45 V above its input,
+   and its drain conductance had left the settled common mode 12.4 mV below
+   mid at fast and code 32, against 5.7 mV now.
+
+   The table below gives the replica's common mode against mid. Its figures
+   come from a wake-up transient of the analog blocks at code 32, run with
+   ``signoff sim`` on the schematic outside the project's benches, on commit
+   f322f5d (before) and on its working tree with this change (after). The
+   cold start is read at the first window, 6.2 us after the 1 us supply ramp
+   reaches 1.08 V. The second wake follows 20 us disabled and is read 6.2 us
+   after rep_en rises. The disabled current is the mean drawn from vdd by the
+   slow path over the last 10 us disabled. The mixed corners have typical
+   passives.
+
+   ================  ===========  ==========  ===========  ==========  ========  ========
+   corner            cold start   cold start  second wake  settled     disabled  disabled
+                     before (mV)  after (mV)  after (mV)   after (mV)  before    after
+   ================  ===========  ==========  ===========  ==========  ========  ========
+   tt, 1.20 V, 27 C  -24.1        +1.9        -3.7         -2.0        1.49 uA   0.15 nA
+   ss, 1.08 V, 0 C   -15.4        +14.3       +3.6         +0.0        1.25 uA   0.01 nA
+   ff, 1.32 V, 85 C  -25.9        -6.1        -9.7         -5.7        1.88 uA   5.3 nA
+   ss, 1.08 V, 85 C  -27.3        +12.1       +2.1         -0.4        1.13 uA   0.31 nA
+   ff, 1.32 V, 0 C   -18.7        -3.2        -5.9         -3.6        1.85 uA   0.30 nA
+   fs, 1.32 V, 0 C   -24.5        -0.7        -5.5         -2.9        1.63 uA   0.10 nA
+   sf, 1.32 V, 0 C   -21.5        -2.0        -5.7         -2.7        1.80 uA   0.09 nA
+   fs, 1.08 V, 85 C  -25.4        +6.1        -2.2         -2.5        1.19 uA   2.4 nA
+   sf, 1.08 V, 85 C  -22.8        +3.6        -2.8         -1.3        1.29 uA   0.67 nA
+   ================  ===========  ==========  ===========  ==========  ========  ========
+
+   The cold start still misses 10 mV at ss, 1.08 V. Until the bias starts,
+   Mfy and the share sinks are on while the replica cells have no tail
+   current, so the replica's common mode collapses, and the slow path
+   integrates y up by about 90 mV before the common mode recovers 2.9 us
+   into the run at 0 C. A replica pull-up, as the architecture's section
+   10.2 allows on the cell side, would remove that collapse.
+
+   The cmfb bench found no operating point for its code-0 replica loop at
+   slow on the schematic (``signoff sim`` of commit f322f5d), and its Newton
+   start from node sets depended on the solver's path. Every operating point
+   of the bench is now a transient from rest with the supplies on, 80 us
+   long for the code-0 replica loop, and a loop whose node rests more than
+   80 mV from its reference leaves out its record, so the bench fails.
+   Subcircuit cmfb brings out da and db, and replica_int_cmfb uses it
+   (kpc = 2, wnd = 2.85 um) in place of its copy. With the new start, the
+   change to cmfb alone left every figure of the bench the same at the
+   three corners, and the 1770 operating-point voltages at typical agree
+   within 1 nV. The table gives pm_deg, the least of the six loops, and the
+   replica's common-mode error at the itune for 1.00 MHz, from ``signoff
+   sim`` of the cmfb bench on the schematic.
+
+   ========  ==========  ==========  ==========  ==================
+   corner    f322f5d,    f322f5d,    with this   replica common
+             old start   new start   change      mode, before/after
+   ========  ==========  ==========  ==========  ==================
+   typical   62.93 deg   62.93 deg   63.82 deg   -8.0 / -3.1 mV
+   slow      no value    64.55 deg   65.09 deg   -0.3 / +0.6 mV
+   fast      61.17 deg   61.17 deg   62.11 deg   -16.3 / -10.1 mV
+   ========  ==========  ==========  ==========  ==================
+
+   The static error grows at low codes, and at fast the replica still rests
+   10.1 mV below mid at the code of the calibrated filter.
+
+   The core gains the three switches, the longer mirror and a second plate
+   capacitor whose bottom plate is a Metal5 island tied to vdd. ``signoff
+   run`` of signoff/cirf_core.toml on the same working tree passes: kit DRC
+   clean, LVS with 402 devices and 30 ports matched, the layout fault
+   caught, and an integrator phase of -91.15, -89.85 and -91.92 degrees at
+   typical, slow and fast (extracted). The core measures 764.7 x 336.7 um
+   (257,500 um^2) with 7.43 pF of wiring.
 
 3. Bias, DAC, replica control and comparator
 --------------------------------------------

@@ -7,7 +7,7 @@
 Usage: python3 doc/plot_calibration.py RUN_FOLDER...
 
 Each RUN_FOLDER is the --out folder of a `signoff run` or `signoff sim`. The
-function bench's function_calibration.txt gives the calibration trace, the
+calibrated bench's calibration_trace.txt gives the calibration trace, the
 model bench's model_sweep.txt the cutoff against code before calibration,
 and the command logs of the mc bench's samples the yield histogram.
 """
@@ -119,7 +119,7 @@ def yield_histogram(logs):
 
 
 def main(folders):
-    traces = found(folders, "function_calibration.txt", "function")
+    traces = found(folders, "calibration_trace.txt", "calibrated")
     sweeps = found(folders, "model_sweep.txt", "model")
     samples = found(folders, "command.log", "mc")
     if not traces or not sweeps or not samples:

@@ -3,12 +3,12 @@
 # plot_response.py  Datasheet plots from calibrated bench runs
 #==============================================================================
 """Draws doc/response.png and doc/function.png from the run folders of the
-calibrated and function benches, one per corner.
+calibrated bench, one per corner.
 
 Usage: python3 doc/plot_response.py [--extracted] RUN_FOLDER...
 
 Each RUN_FOLDER is the --out folder of a `signoff sim` or `signoff run`; the
-corner folders below it are found by their held_ac.txt and function_tones.txt.
+corner folders below it are found by their held_ac.txt and calibration_tones.txt.
 """
 
 import sys
@@ -37,9 +37,9 @@ def main(arguments):
         view, folders = "extracted core", arguments[1:]
     ac_files = sorted(p for folder in folders for p in Path(folder).rglob("held_ac.txt")
                       if p.parent.parent.name == "calibrated")
-    tone_files = sorted(p for folder in folders for p in Path(folder).rglob("function_tones.txt"))
+    tone_files = sorted(p for folder in folders for p in Path(folder).rglob("calibration_tones.txt"))
     if not ac_files or not tone_files:
-        print("error: no held_ac.txt or function_tones.txt below the folders given", file=sys.stderr)
+        print("error: no held_ac.txt or calibration_tones.txt below the folders given", file=sys.stderr)
         return 1
     here = Path(__file__).resolve().parent
 

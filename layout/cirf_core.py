@@ -31,9 +31,11 @@ DIODE_L                = 4.0
 CMFB_KPC = {"cm1": 4, "cm2": 2, "cm3": 2, "cmr": 2}
 CMFB_WND = {"cm1": 3.72, "cm2": 2.04, "cm3": 2.04, "cmr": 2.85}
 SLOW_MIRROR_W, SLOW_MIRROR_L = 0.5, 8.0   # replica CMFB slow path, PMOS mirrors
-SLOW_SINK_W,   SLOW_SINK_L   = 0.5, 4.0   # and its NMOS mirror
+SLOW_SINK_W,   SLOW_SINK_L   = 0.5, 16.0  # and its NMOS mirror
 SLOW_OUT_W,    SLOW_OUT_L    = 1.0, 4.0   # and its output device
-SLOW_CAP_SIDE                = 36.4       # and its cap_cmim to vss
+SLOW_LOW_SIDE                = 28.65      # and its cap_cmim to vss
+SLOW_HIGH_SIDE               = 22.45      # and its cap_cmim to vdd
+SWITCH_W,      SWITCH_L      = 0.5, 2.0   # and its presets and the switch joining its caps
 
 BIAS_W,     BIAS_L     = 3.84, 4.0    # tail-bias diode, two devices
 INV_NW,     INV_PW     = 0.5, 1.0     # replica enable and control inverters
@@ -322,11 +324,12 @@ def cmfb(name, outp, outn, vref, vcmfb, vbn):
 
 def replica_cmfb(name, outp, outn, vref, vcmfb, vbn):
     block = cmfb(name, outp, outn, vref, vcmfb, vbn)
-    da, db, na, slow = (f"{name}.{node}" for node in ("da", "db", "na", "y"))
-    block["pair"] += [nmos(SLOW_SINK_W, SLOW_SINK_L, na, [na, "vss"]), nmos(SLOW_SINK_W, SLOW_SINK_L, na, ["vss", slow])]
-    block["load"] += [pmos(SLOW_MIRROR_W, SLOW_MIRROR_L, da, [na, "vdd"]), pmos(SLOW_MIRROR_W, SLOW_MIRROR_L, db, ["vdd", slow]),
-                      pmos(SLOW_OUT_W, SLOW_OUT_L, slow, [vcmfb, "vdd"])]
-    block["plates"] = [(slow, SLOW_CAP_SIDE)]
+    da, db, na, low, high = (f"{name}.{node}" for node in ("da", "db", "na", "y", "yt"))
+    block["pair"] += [nmos(SLOW_SINK_W, SLOW_SINK_L, na, [na, "vss"]), nmos(SLOW_SINK_W, SLOW_SINK_L, na, ["vss", low]),
+                      nmos(SWITCH_W, SWITCH_L, "en", [low, high]), nmos(SWITCH_W, SWITCH_L, "en_b", [low, "vss"])]
+    block["load"] += [pmos(SLOW_MIRROR_W, SLOW_MIRROR_L, da, [na, "vdd"]), pmos(SLOW_MIRROR_W, SLOW_MIRROR_L, db, ["vdd", low]),
+                      pmos(SLOW_OUT_W, SLOW_OUT_L, high, [vcmfb, "vdd"]), pmos(SWITCH_W, SWITCH_L, "en", ["vdd", high])]
+    block["plates"] = [(low, SLOW_LOW_SIDE, "vss"), (high, SLOW_HIGH_SIDE, "vdd")]
     return block
 
 
@@ -515,19 +518,25 @@ for node, (p, n) in NODES.items():
     assert sum(net == p for net in units.values()) == sum(net == n for net in units.values()) == UNITS[node]
 assert sorted(trims.values()) == ["rep_n", "rep_p"]
 
-# Caps on the plane right of the array, clear of the ring's tabs, as (top
-# plate, side, left edge)
+# Caps right of the array, clear of the ring's tabs, as (top plate, side,
+# bottom plate, left edge). A vss bottom plate lies on the plane, any other
+# on its own Metal5 island.
 plates, x = [], array_x + (ARRAY_COLUMNS + 1) * UNIT_PITCH + nm(UNIT_SIDE) + 5000
 for column in COLUMNS:
-    for net, edge in column.get("plates", []):
-        plates.append((net, edge, x))
+    for net, edge, bottom in column.get("plates", []):
+        plates.append((net, edge, bottom, x))
         x += nm(edge) + 3000
+
+# islands come last, so the plane's extension under the others never reaches them
+bottoms = [bottom != "vss" for _, _, bottom, _ in plates]
+assert bottoms == sorted(bottoms)
 
 # M4 drops to pads under the plane, as (x, net): node exits land on the
 # bus, the rest and the plane's ties in the top channel
 pads = [(array_x + column * UNIT_PITCH + STRAP_SLOT, net) for column, net in exits]
-pads += [(x0 + 4500, net) for net, _, x0 in plates]
-drops = list(pads)
+pads += [(x0 + 4500, net) for net, _, _, x0 in plates]
+islands = [(x0 + nm(edge) - 4500, bottom) for _, edge, bottom, x0 in plates if bottom != "vss"]
+drops = pads + islands
 plane_drops = [array_x + column * UNIT_PITCH + 17000 for column in range(0, ARRAY_COLUMNS + 1, 2)]
 drops += [(x, "vss") for x in plane_drops]
 
@@ -813,10 +822,18 @@ for x, net in pads:
     rect("metal4", x - 100, array_y - 9000, x + 100, pad_top - 3555)
 
 # plate caps, each top plate down on TopMetal1 to its pad
-for net, edge, x0 in plates:
+for net, edge, bottom, x0 in plates:
     place(pcell("cmim", w=edge, l=edge), x0, array_y)
-    rect("metal5", plane[2] - PLANE_MARGIN, plane[1], x0 + nm(edge) + 600, array_y + nm(edge) + 600)
+    left = plane[2] - PLANE_MARGIN if bottom == "vss" else x0 - 600
+    rect("metal5", left, plane[1], x0 + nm(edge) + 600, array_y + nm(edge) + 600)
     rect("topmetal1", x0 + 3500, pad_top - 3000, x0 + 5500, array_y + 2000)
+
+# island bottom plates, down on Metal5 to their drop
+for x, net in islands:
+    rect("metal5", x - 400, pad_top - 4000, x + 400, plane[1] + 1000)
+    via_up("metal4", x, pad_top - 3700)
+    rect("metal4", x - 100, pad_top - 3845, x + 100, array_y - 9000)
+
 for x in plane_drops:
     rect("metal4", x - 100, array_y - 9000, x + 100, pad_top - 3555)
 

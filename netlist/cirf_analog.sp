@@ -25,6 +25,10 @@ Xctl   vdd vss refp refn mid rep_en rep_rst integ idle swap
 * decision, pairs by polarity
 Xcmp   vdd vss strobe rep_p refp refn rep_n cmp strongarm
 
+* filter node pull-up, off at the normal common mode
+* It is placed last, so the other blocks keep their mismatch draws.
+Xpull  vdd vss vbp n1p n1n n2p n2n outp outn cm_pullup
+
 * estimated wire loads between blocks
 Xw_vbp    vbp    vss cparasitic c=20f
 Xw_itune  itune  vss cparasitic c=40f
@@ -36,5 +40,14 @@ Xw_rbp    rb_p   vss cparasitic c=10f
 Xw_rbn    rb_n   vss cparasitic c=10f
 Xw_repp   rep_p  vss cparasitic c=15f
 Xw_repn   rep_n  vss cparasitic c=15f
+
+* taps from the core's node ports to the pull-up, and its vbp branch
+Xw_pu1p   n1p    vss cparasitic c=5f
+Xw_pu1n   n1n    vss cparasitic c=5f
+Xw_pu2p   n2p    vss cparasitic c=5f
+Xw_pu2n   n2n    vss cparasitic c=5f
+Xw_pu3p   outp   vss cparasitic c=5f
+Xw_pu3n   outn   vss cparasitic c=5f
+Xw_puvbp  vbp    vss cparasitic c=5f
 
 .ends cirf_analog

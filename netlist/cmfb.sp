@@ -2,7 +2,8 @@
 * cmfb.sp  Continuous-time common-mode feedback with rppd sense
 *==============================================================================
 
-.subckt cmfb vdd vss outp outn vref vcmfb vbn kpc=2 wnd=2u
+* da and db, the pair's load nodes, are ports for the replica's slow path.
+.subckt cmfb vdd vss outp outn vref vcmfb vbn da db kpc=2 wnd=2u
 
 *------------------------------------------------------------------------------
 * Resistive sense
@@ -57,15 +58,15 @@ XMnd vcmfb vcmfb vss vss  sg13_lv_nmos w={wnd} l=4u as={wnd*0.34e-6} ad={wnd*0.3
 
 * node 1: eight CMFB shares on 6 pF, so a stiffer diode moves its pole up
 .subckt cmfb_node1 vdd vss outp outn vref vcmfb vbn
-Xcm vdd vss outp outn vref vcmfb vbn cmfb kpc=4 wnd=3.72u
+Xcm vdd vss outp outn vref vcmfb vbn da db cmfb kpc=4 wnd=3.72u
 .ends cmfb_node1
 
 * node 2: four shares on 12 pF
 .subckt cmfb_node2 vdd vss outp outn vref vcmfb vbn
-Xcm vdd vss outp outn vref vcmfb vbn cmfb kpc=2 wnd=2.04u
+Xcm vdd vss outp outn vref vcmfb vbn da db cmfb kpc=2 wnd=2.04u
 .ends cmfb_node2
 
 * node 3: four shares on 6 pF with the output load
 .subckt cmfb_node3 vdd vss outp outn vref vcmfb vbn
-Xcm vdd vss outp outn vref vcmfb vbn cmfb kpc=2 wnd=2.04u
+Xcm vdd vss outp outn vref vcmfb vbn da db cmfb kpc=2 wnd=2.04u
 .ends cmfb_node3

@@ -56,45 +56,38 @@ xp3 out c p2  vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68
 * at each code step, and adds a slow integrator on Cy that removes the offset
 * through Mfy. A single high-gain loop needed over 6 pF of zero capacitor to
 * reach 45 degrees.
-.subckt replica_int_cmfb vdd vss outp outn vref vcmfb vbn
+.subckt replica_int_cmfb vdd vss outp outn vref vcmfb vbn en en_b
 
-* four 0.5 Mohm segments a side, 2 Mohm in total, as in the filter's CMFB
-Xrp1 outp rp1  vss rppd w=0.5u l=985u b=0
-Xrp2 rp1  rp2  vss rppd w=0.5u l=985u b=0
-Xrp3 rp2  rp3  vss rppd w=0.5u l=985u b=0
-Xrp4 rp3  cm   vss rppd w=0.5u l=985u b=0
-Xrn1 outn rn1  vss rppd w=0.5u l=985u b=0
-Xrn2 rn1  rn2  vss rppd w=0.5u l=985u b=0
-Xrn3 rn2  rn3  vss rppd w=0.5u l=985u b=0
-Xrn4 rn3  cm   vss rppd w=0.5u l=985u b=0
-Xcp  outp cm  cap_cmim w=12.85u l=12.85u
-Xcn  outn cm  cap_cmim w=12.85u l=12.85u
-
-* fast path, the filter's replica CMFB with kpc = 2
-XMa  da    cm    st   vss  sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMb  db    vref  st   vss  sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMt  st    vbn   vss  vss  sg13_lv_nmos w=2.4u l=4u as=0.82p ad=0.82p ps=5.48u pd=5.48u
-XMla da    da    vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMlb db    db    vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMlc vcmfb da    vdd  vdd  sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* Diode 40 % wider than the filter's, so the fast path alone sits low at
-* every corner and Mfy always has current to add.
-XMnd vcmfb vcmfb vss  vss  sg13_lv_nmos w=2.85u l=4u as=0.97p ad=0.97p ps=6.38u pd=6.38u
+* fast path, the filter's CMFB with kpc = 2 and a diode 40 % wider, so the
+* fast path alone sits low at every corner and Mfy always has current to add
+Xamp vdd vss outp outn vref vcmfb vbn da db cmfb kpc=2 wnd=2.85u
 
 * Slow path, mirrors of both pair branches into Cy, so y falls while the
 * common mode is high. At L = 2 um its zero left the loop 36 degrees at the
 * code 0 current on the extracted core, so the mirrors are 8 um long and
 * carry about 1/16 of the branch current.
-XMya na    da    vdd  vdd  sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMna na    na    vss  vss  sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMny y     na    vss  vss  sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMyb y     db    vdd  vdd  sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xcy  y     vss   cap_cmim w=36.4u l=36.4u
+XMya na    da    vdd  vdd  sg13_lv_pmos w=0.5u l=8u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMyb y     db    vdd  vdd  sg13_lv_pmos w=0.5u l=8u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* about 1.5 uA at slow with y near 0.1 V, which covers the corners and codes
-XMfy vcmfb y     vdd  vdd  sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The NMOS mirror's output sits at y, up to 0.45 V above its input. At
+* L = 4 um its drain conductance left the replica 12 mV below mid at fast
+* and code 32, and at 16 um it leaves 6 mV.
+XMna na    na    vss  vss  sg13_lv_nmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMny y     na    vss  vss  sg13_lv_nmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* Cy, 2 pF in two parts: 38 % from yt to vdd and 62 % from y to vss. While
+* the replica is disabled yt is held at vdd, which turns Mfy off, and y at
+* vss. Enabling joins them, so the slow path always wakes at 0.38 vdd, near
+* where it settles at every corner. A cold start, with both parts
+* discharged, lands at the same point.
+Xcyt yt    vdd   cap_cmim w=22.45u l=22.45u
+Xcyb y     vss   cap_cmim w=28.65u l=28.65u
+XMjn yt    en    y    vss  sg13_lv_nmos w=0.5u l=2u  as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ long for low leakage when off
+XMpt yt    en    vdd  vdd  sg13_lv_pmos w=0.5u l=2u  as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ long for low leakage into yt
+XMpb y     en_b  vss  vss  sg13_lv_nmos w=0.5u l=2u  as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ long for low leakage from y
+
+* 0.75 to 1.6 uA over the corners at code 32
+XMfy vcmfb yt    vdd  vdd  sg13_lv_pmos w=1u l=4u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends replica_int_cmfb
 
@@ -108,7 +101,7 @@ XgrA vdd vss ra_p ra_n cell_p cell_n vbn_rep vcmfb_rep gm_cell
 XgrB vdd vss rb_p rb_n cell_p cell_n vbn_rep vcmfb_rep gm_cell
 
 * The CMFB senses the Crep side, which is never exchanged.
-Xcmr vdd vss sense_p sense_n mid vcmfb_rep vbn_rep replica_int_cmfb
+Xcmr vdd vss sense_p sense_n mid vcmfb_rep vbn_rep en en_b replica_int_cmfb
 
 *------------------------------------------------------------------------------
 * Output exchange

@@ -23,6 +23,7 @@ Cloadn outn 0  0.5p
 op
 let itune_ua = -i(vsup)*1e6
 echo "supply_op_ua = $&itune_ua"
+@LEVELS@
 ac dec 40 1k 100meg
 wrdata held_ac.txt v(outp)-v(outn) v(xanalog.n1p)-v(xanalog.n1n) v(xanalog.n2p)-v(xanalog.n2n)
 @NOISE@

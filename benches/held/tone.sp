@@ -19,13 +19,19 @@ Rinn   inn_drive inn  1k
 Cloadp outp 0  0.5p
 Cloadn outn 0  0.5p
 
-.save v(outp) v(outn) v(tone)
+* The transient starts from the held .ac's operating point, because its own
+* search lands nowhere at some corners of the box.
+@NODESET@
+
+.save v(outp) v(outn) v(tone) v(vcm) v(xanalog.mid) v(xanalog.n1p) v(xanalog.n1n)
++     v(xanalog.n2p) v(xanalog.n2n) v(xanalog.rep_p) v(xanalog.rep_n)
 * KLU runs the extracted core about five times faster than the default solver.
 .options klu
-.tran 2n 25u 0 5n
+.tran 2n 15u 0 5n
 
 .control
 run
+@LEVELS@
 wrdata held_tone.txt v(outp)-v(outn)
 .endc
 .end

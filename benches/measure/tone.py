@@ -128,6 +128,12 @@ def gain_db(record, f1, f2, periods=None, window=None, window2=None):
     return 20 * math.log10(abs(second) / abs(first))
 
 
+def relative_gain_db(output, source, f1, f2, periods=None, window=None):
+    """Gain of the tone at f2 relative to the tone at f1, less the same ratio
+    of the source, so that unequal source tones cancel."""
+    return gain_db(output, f1, f2, periods, window) - gain_db(source, f1, f2, periods, window)
+
+
 #------------------------------------------------------------------------------
 # Command line
 #------------------------------------------------------------------------------

@@ -83,7 +83,7 @@ the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command installed):
 
 | command | what it runs |
 |---|---|
-| `make function` | the main job: the whole circuit calibrating and filtering at the typical corner on the extracted core (about 11 minutes) |
+| `make function` | the main job: the whole circuit from the supply ramp through calibration and two tones, then the .ac, .noise and tone held at its code, at the typical corner on the extracted core (the calibrated bench) |
 | `bash .ci/run` | the tests: installs the Python packages, builds the logic and the layout, runs the unit tests, the two rule scripts and `signoff run` on every configuration in `signoff/` |
 
 Other targets, outside CI:
@@ -95,6 +95,9 @@ Other targets, outside CI:
 | `make layout-plot` | redraws doc/layout.png |
 | `make review` | the characterisation benches of the design review, recorded in doc/review_record.txt |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings_record.txt |
+| `make box` | the calibrated bench (short calibration, then the held analyses) over the whole box on the schematic, recorded in doc/box_record.txt |
+| `make window` | the replica's reading against the filter's cutoff at codes 4, 30 and 59 at 1.08 V, 85 C, recorded in doc/window_record.txt |
+| `make startup-code0` | the startup bench with the code held at 0 instead of 63 |
 | `make logic` | the logic's self-checking bench and reset test in Icarus |
 | `make flow` | cal_sar through the stock OpenROAD flow, with its route violations and slack |
 
