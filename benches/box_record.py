@@ -5,12 +5,15 @@
 """Writes one line for each run folder of `make box`.
 
 Usage: python3 benches/box_record.py OUT
+       python3 benches/box_record.py --table RECORD
 
 OUT is the --out folder of `signoff sim`. Each run folder below
 OUT/spec/calibrated gives its process and passives from the header that
 signoff wrote, its supply and temperature, and the figures that the bench
 printed. A run without every figure is listed with the reason it gave, and
-every limit that a run misses is named on its line.
+every limit that a run misses is named on its line. With --table, a
+written record is folded into a Markdown table of the cutoff, one row for
+each process and passives and one column for each temperature.
 """
 
 import re
@@ -83,9 +86,43 @@ def record(out):
     return [text for _, text in lines]
 
 
+LINE = re.compile(r"^(\w+)\s+(\w+)\s+([0-9.]+) V\s+([-0-9]+) C\s+(.*)$")
+
+
+def table(text):
+    """Markdown table of the cutoff from a written record; a run that misses
+    any limit is starred, and one with no figures reads 'none'."""
+    cells, temps = {}, set()
+    for row in text.splitlines()[2:-1]:
+        match = LINE.match(row)
+        if not match:
+            raise RecordError(f"unreadable record line: {row!r}")
+        process, passives, vdd, temp, rest = match.groups()
+        fc = re.search(r"fc ([0-9.]+) MHz", rest)
+        value = "none" if not fc else fc.group(1) + ("" if rest.endswith(" met") else "*")
+        cells.setdefault((process, passives), {}).setdefault(int(temp), {})[float(vdd)] = value
+        temps.add(int(temp))
+    if not cells:
+        raise RecordError("the record has no runs")
+    order = sorted(temps)
+    lines = ["| process, passives | " + " | ".join(f"{temp} C" for temp in order) + " |",
+             "|---|" + "---|" * len(order)]
+    for (process, passives), by_temp in sorted(cells.items()):
+        row = [" / ".join(by_temp.get(temp, {}).get(vdd, "not run") for vdd in (1.08, 1.2, 1.32)) for temp in order]
+        lines.append(f"| {process}, {passives} | " + " | ".join(row) + " |")
+    return lines
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--table":
+        try:
+            print("\n".join(table(Path(argv[2]).read_text())))
+        except (RecordError, OSError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 2:
-        print(f"usage: {argv[0]} OUT", file=sys.stderr)
+        print(f"usage: {argv[0]} OUT | --table RECORD", file=sys.stderr)
         return 2
     try:
         lines = record(argv[1])

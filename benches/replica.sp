@@ -77,7 +77,10 @@ Cloadn outn 0  0.5p
 
 .save v(xanalog.rep_p) v(xanalog.rep_n)
 * KLU runs the extracted core about five times faster than the default solver.
-.options klu
+* One mismatch sample of the extracted core found no operating point, even
+* by the transient fallback. A 1 Tohm shunt on every node finds it directly
+* and loads no node by more than 1 pA (0.2 % on another sample's offset).
+.options klu rshunt=1e12
 .tran 1n 1.6u 0 5n
 
 * readings at the strobe, half a period after each window

@@ -347,9 +347,9 @@ block area             14,335 um^2 (die of the flow's floorplan)
 9. Area
 -------
 
-The drawn core measures 737.8 x 335.1 um (247,000 um^2). Its capacitor array
+The drawn core measures 764.7 x 336.7 um (257,500 um^2, CI run of commit ab7113d). Its capacitor array
 holds 110 MIM units of 0.5 pF, two trim units and a ring of dummies, and
-takes about half of the area. The core carries 7.3 pF of extracted wiring
+takes about half of the area. The core carries 7.43 pF of extracted wiring
 capacitance. The DAC, bias, replica control and comparator are not drawn.
 Their devices take about 11,000 um^2 (10,000 um^2 of it the comparator's and
 the ladder's MIM and rppd), so with twice that for their layout and the

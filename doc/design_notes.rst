@@ -449,28 +449,39 @@ it was fixed. Entries are grouped by block.
    The cmfb bench found no operating point for its code-0 replica loop at
    slow on the schematic (``signoff sim`` of commit f322f5d), and its Newton
    start from node sets depended on the solver's path. Every operating point
-   of the bench is now a transient from rest with the supplies on, 80 us
+   of the bench is now a transient from rest with the supplies on, 60 us
    long for the code-0 replica loop, and a loop whose node rests more than
    80 mV from its reference leaves out its record, so the bench fails.
    Subcircuit cmfb brings out da and db, and replica_int_cmfb uses it
    (kpc = 2, wnd = 2.85 um) in place of its copy. With the new start, the
    change to cmfb alone left every figure of the bench the same at the
-   three corners, and the 1770 operating-point voltages at typical agree
-   within 1 nV. The table gives pm_deg, the least of the six loops, and the
-   replica's common-mode error at the itune for 1.00 MHz, from ``signoff
-   sim`` of the cmfb bench on the schematic.
+   three corners, except the replica loop's margin at slow and fast, which
+   moved by 0.001 degrees because cmfb gives its output mirror 0.68 um more
+   drain perimeter than the copy had. The 1770 operating-point voltages at
+   typical agree within 1 nV. The table gives pm_deg, the least of the six
+   loops, and the replica's common-mode error at the itune for 1.00 MHz,
+   from ``signoff sim`` of the cmfb bench.
 
-   ========  ==========  ==========  ==========  ==================
-   corner    f322f5d,    f322f5d,    with this   replica common
-             old start   new start   change      mode, before/after
-   ========  ==========  ==========  ==========  ==================
-   typical   62.93 deg   62.93 deg   63.82 deg   -8.0 / -3.1 mV
-   slow      no value    64.55 deg   65.09 deg   -0.3 / +0.6 mV
-   fast      61.17 deg   61.17 deg   62.11 deg   -16.3 / -10.1 mV
-   ========  ==========  ==========  ==========  ==================
+   ========  =========  ==========  ==========  ==========  ==================
+   corner    view       f322f5d,    f322f5d,    with this   replica common
+                        old start   new start   change      mode, before/after
+   ========  =========  ==========  ==========  ==========  ==================
+   typical   schematic  62.93 deg   62.93 deg   63.82 deg   -8.0 / -3.1 mV
+   slow      schematic  no value    64.56 deg   65.09 deg   -0.3 / +0.6 mV
+   fast      schematic  61.17 deg   61.17 deg   62.11 deg   -16.3 / -10.1 mV
+   typical   extracted                          59.72 deg   -1.9 mV after
+   slow      extracted                          60.65 deg   +3.2 mV after
+   fast      extracted                          58.62 deg   -9.1 mV after
+   ========  =========  ==========  ==========  ==========  ==================
 
    The static error grows at low codes, and at fast the replica still rests
-   10.1 mV below mid at the code of the calibrated filter.
+   9 to 10 mV below mid at the code of the calibrated filter. At ss, 1.08 V,
+   85 C on the extracted core the filter nodes settle collapsed from rest
+   (node 2 about 450 mV below vcm), since the pull-up of entry 2.23 is
+   outside the core, and the bench gives no value there. The former start
+   gave none either, its node-2 loop showing no negative feedback. The
+   extracted bench takes about 230 s a corner, against about 120 s with the
+   former start.
 
    The core gains the three switches, the longer mirror and a second plate
    capacitor whose bottom plate is a Metal5 island tied to vdd. ``signoff

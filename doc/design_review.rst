@@ -231,3 +231,94 @@ each finding with the run that covers it and its result.
        at fast with wcs passives (``make crossings``), against the budget of
        180. Open at that crossing.
 
+
+
+5. Findings of the review for low supply and heat
+-------------------------------------------------
+
+The revision for low supply and heat (operating window, one operating
+point, range, noise and current, the model at the yield corner, CI) was read
+before it was built. The table below lists each finding with the run that
+covers it and its result. Findings whose run belongs to the redesign of the
+cell's operating window are marked open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - finding
+     - fix
+     - test or run that covers it, and its result
+   * - DR-17
+     - serious
+     - A common mode taken from a stack biased from itune would step at each
+       trial of the search, and mid would follow it within the window.
+     - The stack is to be biased from the bias_gen reference, with the
+       reference 400 mV about vcm at the pins. vcm is still the rppd
+       divider, which does not step.
+     - The calibrated bench prints mid - vcm (``mid_vcm_mv``) and the
+       replica common mode at the first window. In the clean-clone CI run of commit ab7113d (extracted core), mid - vcm is -0.013, -0.020 and -0.017 mV and the replica common mode +10.0, +25.6 and -1.1 mV at typical, slow and fast. Open until vcm
+       comes from the stack.
+   * - DR-18
+     - fatal
+     - Moving the common mode only trades tail margin against high-side
+       margin, and the cause of the replica's under-read was not shown.
+     - The under-read is measured before anything is sized.
+     - ``make window`` (doc/window_record.txt, schematic): at 1.08 V, 85 C
+       and wcs passives the reading tracks the filter within 0.5 % at code
+       4, and is 3.8, 0.1 and 7.2 % low at code 30 and 21.1, 13.8 and
+       25.3 % low at code 59 at ss, sf and fs. The input branch (diode
+       load, pair and tail) runs out first, 134, 61 and 117 mV short at code
+       59 (design notes 2.22). The sizing is open.
+   * - DR-19
+     - serious
+     - Noise, headroom and current share one budget at the worst corner of
+       the box, and degeneration spends headroom that 10.1 does not have.
+     - One budget, with Cu and the current per Gm as the levers.
+     - ``make box`` prints the calibrated noise at every run of the box
+       (doc/box_record.txt). 86 of 108 runs meet every limit; the noise row is missed only by fs with wcs passives at 85 C (208.8 uVrms at 1.08 V, 201.6 at 1.20 V), and 22 runs exceed the 180 uVrms aim. The budget is open.
+   * - DR-20
+     - serious
+     - A pull-up referenced to vcm does nothing at power-up, and the
+       replica CMFB's slow path drew about 1.5 uA when disabled and woke
+       from an arbitrary state.
+     - cm_pullup, referenced to vbp, lifts each filter node side (design
+       notes 2.23). The slow path's capacitor is split and preset while the
+       replica is disabled, which cuts Mfy (design notes 2.24).
+     - Startup bench from the supply ramp at code 63: at typical, slow and fast the filter nodes settle within 10 mV before the earliest reset release (not at fast_low and fs_hot, design notes 2.23), and the held .ac at ss, 1.08 V, 85 C, wcs, code 63 no longer collapses (node 2 at 0.55 V, design notes 2.23). The replica still moves 15.9 and 26.1 mV after the release at typical and slow (7.3 at fast, extracted core, CI run of commit ab7113d), so startup_settle is open. The slow path draws 0.01 to 5.3 nA while disabled, against 1.1 to 1.9 uA before (design notes 2.24).
+   * - DR-21
+     - serious
+     - A standing pull-up current is not chopped on the replica's Crep side,
+       and on the filter nodes it adds a common-mode path and noise.
+     - The clamps carry a few nA within 100 mV of the normal common mode,
+       and the replica has no pull-up.
+     - Pull-up current at the end of the startup bench: at most 0.06 nA at
+       typical, slow and fast, and at most 4 nA at the limiting corners
+       where the filter settles (schematic). In the CI run of commit ab7113d the replica offset row could not be judged, because one sample found no operating point, which a node shunt has mended since; the yield run is still 0 of 40, for the reason of DR-18, and the cmfb bench gives 59.7, 60.7 and 58.6 degrees (extracted). Calibrated noise is 147.9, 161.7 and 154.3 uVrms.
+   * - DR-22
+     - serious
+     - A healthy node sits up to about 20 mV from vcm, so a 10 mV check
+       against vcm fails a working filter.
+     - Each node is compared with its own settled value (10 mV) in the
+       startup bench and with its loop's reference (80 mV) in every held
+       bench.
+     - Rows held_common_mode and model_common_mode (held .ac and tone
+       start), startup_settle and startup_common_mode, and the cmfb bench's
+       own check of each loop. In the CI run of commit ab7113d the held benches read at most 26.5 mV (calibrated) and 27.2 mV (model) at the three corners, and 128.6 mV at the worst limiting corner (fs_hot_typical, code 63), where the nodes rest low but do not collapse.
+   * - DR-23
+     - serious
+     - Three transients of the whole circuit at each corner left CI near
+       230 CPU-minutes.
+     - One transient a corner gives every whole-circuit figure, the clock
+       runs only around the calibration, and the calibrated bench restores
+       ngspice's trtol of 7 (design notes 1.5).
+     - .ci/run prints its wall and CPU time. The clean-clone run of commit ab7113d took 30 min 36 s while other simulations shared the machine, and its CPU time went unprinted through a fault in .ci/run, mended since. The figures of the final run are in the README.
+   * - DR-24
+     - minor
+     - An LSB of 2.5 % at code 4 caps the span over codes 4 to 59 near
+       5.2:1, which the landed core already fills.
+     - B and the Gm exponent are set from both ends together.
+     - The model's 64-code sweep and the calibrated codes at the ends of the
+       box: codes 3 to 63 over the box, 3 to 6 with fast NMOS and bcs passives in the cold and 55 to 63 with wcs passives at 1.08 V and heat (make box). Open until the cell is resized.

@@ -71,3 +71,21 @@ def test_no_runs_fails(tmp_path):
     except box_record.RecordError:
         return
     raise AssertionError("an empty folder gave a record")
+
+
+def test_table_stars_a_miss_and_orders_supplies(tmp_path):
+    run(tmp_path, "a", GOOD, vdd=1.32)
+    run(tmp_path, "b", GOOD.replace("1.00800", "1.22200"), vdd=1.08)
+    run(tmp_path, "c", "error: ngspice failed\n", vdd=1.2)
+    text = "head\nhead\n" + "\n".join(box_record.record(tmp_path)) + "\ntail\n"
+    lines = box_record.table(text)
+    assert lines[0] == "| process, passives | 85 C |"
+    assert lines[2] == "| ss, wcs | 1.2220* / none / 1.0080 |"
+
+
+def test_table_of_a_garbled_record_fails():
+    try:
+        box_record.table("head\nhead\nthis is not a run\ntail\n")
+    except box_record.RecordError:
+        return
+    raise AssertionError("a garbled record gave a table")

@@ -61,7 +61,7 @@ save v(xanalog.rep_p) v(xanalog.rep_n) v(xanalog.mid) v(vdd) v(xanalog.itune)
 +    v(xanalog.xcore.xrep.vcmfb_rep) v(xanalog.xcore.xrep.vbn_rep)
 +    v(xanalog.rep_link) v(xanalog.rep_swap) v(integ) v(idle) v(swap)
 +    v(xanalog.xcore.xrep.straight) v(xanalog.xcore.xrep.crossed)
-+    v(xanalog.xcore.xrep.xcmr.cm) v(xanalog.ra_p) v(xanalog.ra_n)
++    v(xanalog.xcore.xrep.xcmr.xamp.cm) v(xanalog.ra_p) v(xanalog.ra_n)
 +    v(xanalog.rb_p) v(xanalog.rb_n) v(xanalog.xcore.xrep.short) v(xanalog.xcore.xrep.xcmr.y)
 tran 1n 9.0u 0 5n
 let rep_cm = 0.5*(v(xanalog.rep_p) + v(xanalog.rep_n)) - v(xanalog.mid)
@@ -77,6 +77,6 @@ let rep_cm_window2_mv = max(abs(cm_high2), abs(cm_low2))*1e3
 echo "rep_cm_error_mv = $&rep_cm_error_mv"
 echo "rep_cm_window_mv = $&rep_cm_window_mv"
 echo "rep_cm_window2_mv = $&rep_cm_window2_mv"
-wrdata replica_cm.txt rep_cm cell_cm v(xanalog.rep_p)-v(xanalog.rep_n) v(xanalog.xcore.xrep.cell_p)-v(xanalog.xcore.xrep.cell_n) v(xanalog.xcore.xrep.vcmfb_rep) v(xanalog.xcore.xrep.vbn_rep) v(xanalog.rep_link) v(xanalog.rep_swap) v(xanalog.xcore.xrep.straight) v(xanalog.xcore.xrep.crossed) v(xanalog.mid) v(xanalog.itune) v(xanalog.xcore.xrep.xcmr.cm) v(xanalog.xcore.xrep.short) v(xanalog.xcore.xrep.xcmr.y)
+wrdata replica_cm.txt rep_cm cell_cm v(xanalog.rep_p)-v(xanalog.rep_n) v(xanalog.xcore.xrep.cell_p)-v(xanalog.xcore.xrep.cell_n) v(xanalog.xcore.xrep.vcmfb_rep) v(xanalog.xcore.xrep.vbn_rep) v(xanalog.rep_link) v(xanalog.rep_swap) v(xanalog.xcore.xrep.straight) v(xanalog.xcore.xrep.crossed) v(xanalog.mid) v(xanalog.itune) v(xanalog.xcore.xrep.xcmr.xamp.cm) v(xanalog.xcore.xrep.short) v(xanalog.xcore.xrep.xcmr.y)
 .endc
 .end
