@@ -314,7 +314,7 @@ cell's operating window are marked open.
      - One transient a corner gives every whole-circuit figure, the clock
        runs only around the calibration, and the calibrated bench restores
        ngspice's trtol of 7 (design notes 1.5).
-     - .ci/run prints its wall and CPU time. The clean-clone run of commit ab7113d took 30 min 36 s while other simulations shared the machine, and its CPU time went unprinted through a fault in .ci/run, mended since. The figures of the final run are in the README.
+     - .ci/run prints its wall and CPU time. The clean-clone run of commit ab7113d took 30 min 36 s while other simulations shared the machine, and its CPU time went unprinted through a fault in .ci/run, mended since. The clean-clone run of commit 42e0f82 took 22 min 03 s on 8 cores and 131.8 CPU-minutes, within the 25 minutes and 180 CPU-minutes allowed and the 150 aimed at.
    * - DR-24
      - minor
      - An LSB of 2.5 % at code 4 caps the span over codes 4 to 59 near

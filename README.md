@@ -25,7 +25,8 @@ Magic's wiring capacitance, and the DAC, bias, replica control, comparator and p
 estimated wire loads. `model` means the real-number model, with its parameters from block simulations in the view
 named. Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs
 passives). Every whole-circuit figure comes from one transient a corner, the calibrated bench, and the calibrated
-codes were 19 at typical, 58 at slow and 6 at fast. The datasheet, `doc/datasheet.rst`, still gives the results of
+codes were 19 at typical, 58 at slow and 6 at fast. The clean-clone run of commit 42e0f82 gave the same figures and took 22 min 03 s on 8 cores and
+131.8 CPU-minutes, as .ci/run prints them. The datasheet, `doc/datasheet.rst`, still gives the results of
 the CI run of commit 2e97776. Every failing item stands in `signoff/pending`.
 
 | row of the specification | limit | typical | slow | fast | view | status |
@@ -38,7 +39,7 @@ the CI run of commit 2e97776. Every failing item stands in `signoff/pending`.
 | supply current, replica off (uA) | at most 300 | 248.0 | | | extracted | met |
 | common-mode loop phase margin, least of six (deg) | at least 45 | 59.7 | 60.7 | 58.6 | extracted | met |
 | bias current 2 us after the supply ramp (uA) | at least 2 | 4.53 | 3.31 | 6.72 | extracted (startup bench) | met |
-| replica input offset, sigma of 30 samples (mV) | at most 1.5 | | | | extracted | not judged: sample 8 found no operating point; mended since by node shunts |
+| replica input offset, sigma of 30 samples (mV) | at most 1.5 | 0.041 | | | extracted | met (CI run of commit 42e0f82; in the run of ab7113d one sample found no operating point, mended by node shunts) |
 | comparator offset, sigma of 30 samples (mV) | at most 3 | 1.97 | | | schematic (strongarm) | met |
 | integrator phase at 1 MHz, node 2 at the calibrated code (deg) | -93 to -87 | -91.06 | -89.69 | -91.82 | extracted | met |
 | model cutoff against the transistors at the model's code (%) | -2 to 2 | -0.01 | 0.51 | 0.14 | model (extracted) | met |
