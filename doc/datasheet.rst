@@ -212,12 +212,142 @@ The calibrated response at the three corners is shown below.
 
 .. image:: response.png
 
-Beyond the three corners the calibration was run at the crossings of the
-ranges on the schematic (``make crossings`` of commit bc637e9). It holds the
-cutoff within 2.4 % at fast transistors with 1.08 V and at both crossings of
-passives against transistors. At slow transistors, 1.08 V and 85 C the
-search pins at code 63 and the cutoff falls to 0.489 MHz, so the block does
-not yet work there. Section 7 gives the cause.
+Beyond the three corners the calibrated bench was run over the whole box on
+the schematic (``make box`` of commit ab7113d), at every process corner
+with bcs and wcs passives and at tt with typical passives, at 1.08, 1.20 and
+1.32 V and at 0, 27, 50 and 85 C, calibrated at each point. 86 of its 108
+runs meet every limit. The cutoff row is missed at typical transistors,
+1.08 V and 85 C (1.0619 MHz), at slow transistors with wcs passives and
+1.08 V from 27 C (1.0677 to 1.2222 MHz, code 63 at 50 and 85 C) and at slow
+transistors with wcs passives, 1.20 V and 85 C (1.1384 MHz). With wcs
+passives it is also missed at 1.08 V at the other process corners (fs from
+27 C, ff from 50 C, sf at 85 C) and at fs, 1.20 V and 85 C, and with bcs
+passives at fs, 1.08 V and 85 C. In each case the replica reads low at high
+current, so the search runs high. The third harmonic misses -38 dBc at ff,
+fs and sf transistors with bcs passives at 0 C (-36.6 to -37.9 dBc), where
+the codes are lowest. With the code at 63, 1.08 V and 85 C the filter's
+common-mode loops ring or run a relaxation cycle that the pull-up catches,
+at ss with wcs passives, where the calibration ends at that code, and at ff
+with bcs passives.
+
+The table below lists every run of the box that misses a row of the
+specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process, passives
+     - supply (V)
+     - temperature (C)
+     - code
+     - row missed
+     - figure
+   * - tt, typical
+     - 1.08
+     - 85
+     - 28
+     - cutoff
+     - 1.0619 MHz
+   * - ss, wcs
+     - 1.08
+     - 27
+     - 58
+     - cutoff
+     - 1.0677 MHz
+   * - ss, wcs
+     - 1.08
+     - 50
+     - 63
+     - cutoff
+     - 1.1577 MHz
+   * - ss, wcs
+     - 1.08
+     - 85
+     - 63
+     - cutoff
+     - 1.2222 MHz
+   * - ss, wcs
+     - 1.20
+     - 85
+     - 61
+     - cutoff
+     - 1.1384 MHz
+   * - sf, wcs
+     - 1.08
+     - 85
+     - 55
+     - cutoff
+     - 1.1389 MHz
+   * - ff, wcs
+     - 1.08
+     - 50
+     - 62
+     - cutoff
+     - 1.0919 MHz
+   * - ff, wcs
+     - 1.08
+     - 85
+     - 63
+     - cutoff
+     - 1.1649 MHz
+   * - fs, wcs
+     - 1.08
+     - 27
+     - 63
+     - cutoff
+     - 1.0690 MHz
+   * - fs, wcs
+     - 1.08
+     - 50
+     - 63
+     - cutoff
+     - 1.0751 MHz
+   * - fs, wcs
+     - 1.08
+     - 85
+     - 63
+     - cutoff, noise
+     - 1.1828 MHz, 208.8 uVrms
+   * - fs, wcs
+     - 1.20
+     - 85
+     - 63
+     - cutoff, noise
+     - 1.0916 MHz, 201.6 uVrms
+   * - fs, bcs
+     - 1.08
+     - 85
+     - 10
+     - cutoff
+     - 1.0534 MHz
+   * - ff, bcs
+     - 1.08, 1.20, 1.32
+     - 0
+     - 5, 4, 3
+     - third harmonic
+     - -37.1, -37.0, -36.6 dBc
+   * - fs, bcs
+     - 1.08, 1.20, 1.32
+     - 0
+     - 6, 5, 4
+     - third harmonic
+     - -37.7, -37.8, -37.7 dBc
+   * - sf, bcs
+     - 1.20, 1.32
+     - 0
+     - 5, 4
+     - third harmonic
+     - -37.9, -37.7 dBc
+
+Two rows of the project are missed as well. The code leaves the tuning
+window of codes 4 to 59 in every run of the table at code 61 to 63, and at
+code 3 with ff transistors and bcs passives at 1.32 V, 0 and 27 C. The
+held common mode exceeds 80 mV at ss and fs with wcs passives, 1.08 V and
+85 C (106.2 and 82.1 mV). The box does not run fs with typical passives.
+The ten limiting corners that CI runs on the schematic (CI run of commit
+ab7113d) include it at 1.08 V and 85 C, where the search ends at code 63
+with a cutoff of 1.483 MHz and a held common mode of 128.6 mV. Section 10
+lists every miss.
 
 5. Calibration
 --------------
@@ -361,12 +491,22 @@ layout is shown below.
 10. Open items
 --------------
 
-Every item below stands in ``signoff/pending`` with its figure.
+Every item below stands in ``signoff/pending`` with its figure, and the
+box record (``doc/box_record.txt``) names each run that misses.
 
-* The yield row, and the cutoff at slow transistors, 1.08 V and 85 C. The
-  chopped replica cannot reach the reference at any code there, and at
-  code 63 the whole circuit's filter nodes collapse, so the block does not
-  calibrate at that corner.
+* The yield row, and the cutoff row at typical transistors, 1.08 V and
+  85 C, at slow transistors with wcs passives and 1.08 V from 27 C, at slow
+  transistors with wcs passives, 1.20 V and 85 C, with wcs passives at
+  1.08 V at the other process corners and at fs, 1.20 V and 85 C, and at fs
+  with bcs passives, 1.08 V and 85 C. The chopped replica reads low at high current, so the search
+  runs high, up to code 63 and 1.222 MHz at slow transistors, 1.08 V and
+  85 C, where the filter's common-mode loops ring, and 1.483 MHz at fs
+  with typical passives.
+* The third harmonic at ff, fs and sf transistors with bcs passives at
+  0 C, -36.6 to -37.9 dBc against -38 dBc.
+* The noise row at fs with wcs passives and 85 C (208.8 and 201.6 uVrms at
+  1.08 and 1.20 V), and the project's held common mode and tuning window
+  at the runs that section 4 names.
 * Budgets of the design review and the plan not met yet: the cell's output
   resistance and swing margins, the replica's common mode over the window,
   the spread of the exchange loss, the DAC's step at the lowest code used and

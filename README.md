@@ -27,7 +27,8 @@ named. Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passiv
 passives). Every whole-circuit figure comes from one transient a corner, the calibrated bench, and the calibrated
 codes were 19 at typical, 58 at slow and 6 at fast. The clean-clone run of commit 42e0f82 gave the same figures and took 22 min 03 s on 8 cores and
 131.8 CPU-minutes, as .ci/run prints them. The datasheet, `doc/datasheet.rst`, still gives the results of
-the CI run of commit 2e97776. Every failing item stands in `signoff/pending`.
+the CI run of commit 2e97776 at the three corners, and the misses of `make box` of commit ab7113d beyond them.
+Every failing item stands in `signoff/pending`.
 
 | row of the specification | limit | typical | slow | fast | view | status |
 |---|---|---|---|---|---|---|
@@ -93,8 +94,8 @@ The misses fall in two groups. With heat at 1.08 V, and at 1.20 V and 85 C, the 
 because the replica reads low at high current (design notes 2.22): with wcs passives the search runs to codes 55
 to 63, tt at 1.08 V and 85 C ends at code 28 and 1.062 MHz, and fs with bcs passives at 1.08 V and 85 C at code
 10 and 1.053 MHz. fs with wcs passives at 85 C also misses the noise row (208.8 and 201.6 uVrms at 1.08 and
-1.20 V), and ss with wcs passives at 1.08 V and 85 C misses the common-mode check (106 mV). With fast NMOS and
-bcs passives in the cold the codes fall to 3 to 6 and HD3 reaches -36.6 to -37.9 dBc against -38 dBc.
+1.20 V), and ss and fs with wcs passives at 1.08 V and 85 C miss the common-mode check (106.2 and 82.1 mV). At ff, fs and sf
+with bcs passives in the cold the codes fall to 3 to 6 and HD3 reaches -36.6 to -37.9 dBc against -38 dBc.
 
 ### Layout
 
