@@ -491,17 +491,19 @@ layout is shown below.
 10. Open items
 --------------
 
-Every item below stands in ``signoff/pending`` with its figure, and the
-box record (``doc/box_record.txt``) names each run that misses.
+Every item below stands in ``signoff/pending``, which gives the figures of
+the ten limiting corners that CI runs. The figures here come from the
+schematic, in ``make box`` and the CI run of commit ab7113d, and the box
+record (``doc/box_record.txt``) names each run of ``make box`` that misses.
 
 * The yield row, and the cutoff row at typical transistors, 1.08 V and
   85 C, at slow transistors with wcs passives and 1.08 V from 27 C, at slow
   transistors with wcs passives, 1.20 V and 85 C, with wcs passives at
   1.08 V at the other process corners and at fs, 1.20 V and 85 C, and at fs
-  with bcs passives, 1.08 V and 85 C. The chopped replica reads low at high current, so the search
-  runs high, up to code 63 and 1.222 MHz at slow transistors, 1.08 V and
-  85 C, where the filter's common-mode loops ring, and 1.483 MHz at fs
-  with typical passives.
+  with bcs passives, 1.08 V and 85 C. The chopped replica reads low at high
+  current, so the search runs high, up to code 63 and 1.222 MHz at slow
+  transistors, 1.08 V and 85 C, where the filter's common-mode loops ring,
+  and 1.483 MHz at fs with typical passives.
 * The third harmonic at ff, fs and sf transistors with bcs passives at
   0 C, -36.6 to -37.9 dBc against -38 dBc.
 * The noise row at fs with wcs passives and 85 C (208.8 and 201.6 uVrms at
